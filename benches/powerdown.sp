@@ -1,0 +1,69 @@
+* MARTEN power-down current
+.param vdd=1.8
+.param tclk=250u
+.param tstop={12*tclk}
+
+.include ../circuits/marten.spice
+.include ../circuits/resonator.spice
+
+* supply, ramped with PD high
+VDD vdd 0 PWL(0 0 10u {vdd})
+VSS vss 0 0
+
+* clock runs, PD stays high
+VCLK clk_src 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_src clk 1k
+VPD pd_src 0 PWL(0 0 10u {vdd})
+RPD pd_src pd 1k
+
+* reference and a quiet input
+VREFP refp_src 0 1.25
+VREFN refn_src 0 0.35
+RREFP refp_src vrefp 1k
+RREFN refn_src vrefn 1k
+VINP inp_src 0 0.8
+VINN inn_src 0 0.8
+RINP inp_src inp 10k
+RINN inn_src inn 10k
+
+* device under test
+XDUT vdd vss clk pd inp inn vrefp vrefn vcm bit ready marten
+
+* next stage, on a supply of its own so that its current is not the macro's
+VLOAD vload 0 PWL(0 0 10u {vdd})
+XBITFF clk bit vss vss vload vload bit_q sky130_fd_sc_hd__dfxtp_1
+XREADYFF clk ready vss vss vload vload ready_q sky130_fd_sc_hd__dfxtp_1
+
+.save i(VDD)
+* KLU runs the whole circuit about three times faster than the default solver. Gear with trtol=1
+* keeps the steps short across the comparator, the latches and the kit flip-flops, which flipped
+* or miscounted with trapezoidal steps, with device bypass, and now and then with trtol=2.
+.option klu method=gear trtol=1
+* With a maximum step of tclk/10 ngspice stepped across some 1 ns clock edges in one 32 ns step,
+* and the kit flip-flops then missed a count. tclk/50 resolves every edge.
+.tran 0.1u {tstop} 0 {tclk/50}
+
+.control
+set num_threads=1
+
+* average over eight whole cycles, from the fourth
+run
+let period = 250e-6
+let from = 4*period
+let to = 12*period
+meas tran idd avg i(VDD) from=$&from to=$&to
+let idd_ua = -idd*1e6
+print idd_ua
+
+* repeat at 40 kHz
+alterparam tclk=25u
+reset
+run
+let period = 25e-6
+let from = 4*period
+let to = 12*period
+meas tran idd avg i(VDD) from=$&from to=$&to
+let idd_ua = -idd*1e6
+print idd_ua
+.endc
+.end

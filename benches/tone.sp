@@ -1,0 +1,80 @@
+* MARTEN tone conversion
+.param vdd=1.8
+.param tclk=250u
+.param pd_release=312.5u
+.param tone_hz=1005.3
+.param tone_vpk=0.225 $ peak a side, 0.45 V differential
+.param vrefp=1.25
+.param vrefn=0.35
+.param vref={vrefp-vrefn}
+.param vcm_in={(vrefp+vrefn)/2}
+.param tstop={pd_release+256*tclk+0.0625*tclk}
+.csparam tone_hz={tone_hz}
+.csparam tone_vpk={tone_vpk}
+.csparam vref={vref}
+.csparam pd_release_s={pd_release}
+.csparam supply_v={vdd}
+
+.include ../circuits/marten.spice
+.include ../circuits/resonator.spice
+
+* supply, ramped with PD high
+VDD vdd 0 PWL(0 0 10u {vdd})
+VSS vss 0 0
+
+* clock, low first, rising edges at 125 us plus whole periods
+* Edges slower than about 5 ns make ngspice step across the kit flip-flops' internal transitions,
+* which then count wrongly, so the clock has 1 ns edges.
+VCLK clk_src 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_src clk 1k
+
+* power-down, released in the middle of P2
+VPD pd_src 0 PWL(0 0 10u {vdd} {pd_release} {vdd} {pd_release+10n} 0)
+RPD pd_src pd 1k
+
+* reference through its source impedance
+VREFP refp_src 0 {vrefp}
+VREFN refn_src 0 {vrefn}
+RREFP refp_src vrefp 1k
+RREFN refn_src vrefn 1k
+
+* tone, -6 dBFS differential, through 10 kOhm a side
+VINP inp_src 0 SIN({vcm_in} {tone_vpk} {tone_hz} 0 0 0)
+VINN inn_src 0 SIN({vcm_in} {-tone_vpk} {tone_hz} 0 0 0)
+RINP inp_src inp 10k
+RINN inn_src inn 10k
+
+* device under test
+XDUT vdd vss clk pd inp inn vrefp vrefn vcm bit ready marten
+
+* next stage, on a supply of its own so that its current is not the macro's
+VLOAD vload 0 PWL(0 0 10u {vdd})
+XBITFF clk bit vss vss vload vload bit_q sky130_fd_sc_hd__dfxtp_1
+XREADYFF clk ready vss vss vload vload ready_q sky130_fd_sc_hd__dfxtp_1
+CVCM vcm vss 1p
+
+.save v(clk) v(bit) v(xdut.dp) v(ready)
+
+* KLU runs the whole circuit about three times faster than the default solver. Gear with trtol=1
+* keeps the steps short across the comparator, the latches and the kit flip-flops, which flipped
+* or miscounted with trapezoidal steps, with device bypass, and now and then with trtol=2.
+.option klu method=gear trtol=1
+* With a maximum step of tclk/10 ngspice stepped across some 1 ns clock edges in one 32 ns step,
+* and the kit flip-flops then missed a count. tclk/50 resolves every edge.
+.tran 1u {tstop} 0 {tclk/50}
+
+.control
+set num_threads=1
+run
+linearize v(clk) v(bit) v(xdut.dp) v(ready)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata tone.dat v(clk) v(bit) v(xdut.dp) v(ready)
+print tone_hz
+print tone_vpk
+print vref
+print pd_release_s
+print supply_v
+.endc
+.end

@@ -1,0 +1,79 @@
+* StrongARM comparator with SR latch
+
+.subckt comparator VDD VSS INP INN CLK CLKEB Q QB SET
+
+* Every pmos is 0.25 um long. At 0.15 um a pfet_01v8 leaks about 0.1 uA per um at ff, 105 C.
+
+* input pair and tail
+XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in reset, so no static current
+XINP DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 0.8 V common mode, ss 1.62 V -40 C
+XINN DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XINP
+
+* regenerative pair
+* OUTP falls when INP is higher.
+XNP OUTP OUTN DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration speed
+XNN OUTN OUTP DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XNP
+XPP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration speed
+XPN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XPP
+
+* precharge while CLK is low
+XRDP DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the previous decision from the pair drains
+XRDN DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XRDP
+XROP OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, precharge has a whole P1
+XRON OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XROP
+
+* gated buffers
+* Equal loads on OUTP and OUTN in either latch state avoid a decision that favours the last one.
+* A low threshold keeps the buffers quiet while both outputs dip together.
+* CLKEB (P2EB) closes the buffers before CLK falls, because the precharge can pull the high output
+* down through the regenerative pair into the discharged drain node and reset the SR latch.
+XBUFP SP OUTP CLKEB VDD VSS comparator_gate
+XBUFN SN OUTN CLKEB VDD VSS comparator_gate
+
+* SR latch, set by SP, forced to L = 1 while SET is high
+XSETB SETB SET VDD VSS comparator_inv
+XLB LB SP L SET VDD VSS comparator_nor3
+XL L SN SETB LB VDD VSS comparator_aoi21
+
+* output drivers
+* Q and QB come from their own inverters, so their loads never reach the SR latch nodes.
+XQ Q LB VDD VSS comparator_driver
+XQB QB L VDD VSS comparator_driver
+.ends comparator
+
+.subckt comparator_driver Y A VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ DAC latch, flip-flop and wiring
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice n
+.ends comparator_driver
+
+* Y = not (A or B)
+.subckt comparator_gate Y A B VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong n for a threshold near 0.7 V
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPB M B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPA Y A M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, weak pull-up keeps the threshold low
+.ends comparator_gate
+
+.subckt comparator_inv Y A VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice n
+.ends comparator_inv
+
+.subckt comparator_nor3 Y A B C VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPA X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
+XPB W B X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
+XPC Y C W VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
+.ends comparator_nor3
+
+* Y = not (A and B or C)
+.subckt comparator_aoi21 Y A B C VDD VSS
+XNA Y A X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series
+XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with C
+XPB M B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with C
+XPC Y C M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with A or B
+.ends comparator_aoi21

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed twice by reading it against the specification and
+the locked rows, and each finding below was fixed in the design or is
+still listed in ``signoff/pending``. The table keeps the failing case, its
+severity, the fix (or the reason for none) and the test or run that covers
+it. Cases 15 to 17 come from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Standard-threshold transmission gates at ss, 1.62 V and -40 C leave
+       both devices in weak inversion between about 0.85 and 1.2 V, so
+       Cfb and Cs1 end their phase short by millivolts that depend on the
+       signal.
+     - serious
+     - Every signal switch uses nfet_01v8_lvt and pfet_01v8_lvt, sized so
+       that Ron x C stays within 1/15 of the shortest phase (12.5 us at
+       40 kHz) at the worst node voltage.
+     - switch bench (row switch_resistance, every corner), tone_corners
+   * - 2
+     - Running the transistor tone record in both the tone and the model
+       benches, and again under each planted fault, does not fit 30
+       minutes of CI on 8 cores.
+     - serious
+     - Only the tone bench runs the whole circuit. The model replays the
+       same cycles there, and the model bench runs block simulations only.
+       Faults aim at short benches.
+     - CPU time of each tone run, in the README
+   * - 3
+     - Finite OTA gain moves the notch as well as leaking the
+       integrators, 1.8 Hz at 62 dB, which leaves too little SNR margin.
+     - serious
+     - The OTA is designed for 68 dB over the I1 swing at every corner,
+       and the model takes the gain measured at the swing.
+     - ota bench (row ota_gain)
+   * - 4
+     - The clock runs in power-down, so switch gates, comparator and
+       latches toggle and the current at 40 kHz exceeds 1 uA at 105 C.
+     - serious
+     - The clock generator has an enable (BIAS_EN) that holds every phase
+       low, which also keeps the comparator in reset.
+     - powerdown bench at 4 and 40 kHz (row powerdown_current)
+   * - 5
+     - A comparator clocked by CLK races the DAC latch closing on P1, so
+       at ff the DAC uses y[n] and the loop diverges.
+     - serious
+     - The comparator is clocked by P2 from the clock generator, a
+       non-overlap gap after the DAC latch closed.
+     - tone bench, which fails when a DAC bit differs from the previous
+       decision
+   * - 6
+     - The I1 noise gain at f0 is 13.6, and kT/C of Cfb and Cs2 was left
+       out of the budget.
+     - minor
+     - Budget recomputed, Cu = 500 fF, flicker limit 1.5 uV/rtHz at 1 kHz.
+     - ota bench (noise_1k_uv), model bench (pending)
+   * - 7
+     - The Hann estimator errs by up to 0.1 dB over start phases.
+     - minor
+     - The circuit gets 0.2 dB of the 0.3 dB.
+     - tests/test_measure.py
+   * - 8
+     - The settling estimate left out the feedback factor.
+     - minor
+     - tau is about 0.25 us with it, 50 tau at 40 kHz.
+     - loop bench, model bench (pending)
+   * - 9
+     - BIAS_EN taken from a register behind the PD synchroniser starts
+       the bias late, and never with the clock stopped.
+     - minor
+     - BIAS_EN is the inverse of PD through one kit gate.
+     - startup and ready benches
+   * - 10
+     - With no power-on reset and PD low during the supply ramp, the
+       registers start anywhere.
+     - minor
+     - None. PD must be high while VDD ramps, as the pin table says.
+     - startup and ready benches ramp VDD with PD high
+   * - 11
+     - READY can count 32 or 33 edges when PD is released near a CLK
+       edge.
+     - minor
+     - PD is released in the middle of P2 in the benches, and READY falls
+       asynchronously with PD.
+     - ready bench (row ready_delay)
+   * - 12
+     - The first decision after READY is undefined, because x2 is exactly
+       zero in HOLD.
+     - minor
+     - The SR latch is forced to +1 while HOLD is high, so the first DAC
+       level is known, and the model starts from y[-1] = +1.
+     - tone bench (first DAC bit)
+   * - 13
+     - The loop in HOLD, with the T-switch closed, is not covered by the
+       stability rows.
+     - minor
+     - The loop bench measures HOLD as a third phase.
+     - loop bench
+   * - 14
+     - The ideal baseline is about 54 dB at long records.
+     - minor
+     - Budget rebuilt on 54 dB.
+     - model bench (pending)
+   * - 15
+     - The SNR row is judged at one tone and phase where the ideal loop
+       gives 53.8 dB, while over ten tones from 991 to 1009 Hz and four
+       start phases it falls to 51.7 dB (999 and 1001 Hz).
+     - serious
+     - The model bench will take snr_db as the lowest SNR over that grid.
+       A uniform dither of 0.03 VREF peak at the quantiser input lifts the
+       lowest value to 53.3 dB, where 0.1 VREF costs 1.4 dB. The dither
+       and the grid come with the model and stay on the pending list.
+     - runs/ideal_grid.md; model bench (pending)
+   * - 16
+     - Wiring in the drawn core can change a charge-transfer ratio by 1%
+       and move the notch by 6 Hz, while the model still sees the
+       schematic's capacitors and no row locates the notch.
+     - serious
+     - The model will take the transfer ratios of Cs1, Cfb and Cs2 from
+       settled steps on the extracted core. Not built yet, so it is on the
+       pending list.
+     - model bench on the extracted core (pending)
+   * - 17
+     - The common-mode loop's load changes severalfold between P1, P2 and
+       HOLD, and one phase can be short of margin while another passes.
+     - serious
+     - cmfb_pm_deg is printed for each OTA in each of P1, P2 and HOLD,
+       with the CMFB capacitors and loads as in that phase.
+     - loop bench (row cmfb_phase_margin)

@@ -1,0 +1,177 @@
+Design failures
+===============
+
+Each entry says what was seen, why, and what changed. Entries stay after
+the fix.
+
+OTA
+---
+
+Fold nodes at 0.18 V
+   The folding nodes collapsed and the input pair sat in triode. Mirrors
+   scaled by width were off ratio, so the tail current equalled the sum of
+   the folding sources. The mirrors now use unit devices, with the folding
+   sources at 2.75 IB and the input devices at 1.75 IB each.
+
+Gain of 61 dB over the swing at ss
+   The short folding sources worked near their knee and set the
+   conductance of the folding nodes. They are now 4/8 units, the PMOS
+   cascode is longer and the input pair has L = 2 um, which gives 72.8 dB
+   at ss.
+
+Phase margin of 57.6 degrees at ff
+   I2 in HOLD had its folding-node pole near 9 MHz, set by the gate
+   capacitance of a 16/3 PMOS cascode. A 10/2 cascode gives 67.9 degrees.
+
+Output common mode 12 to 14 mV off at READY
+   The common-mode sinks worked near their knee at ff, and the bias device
+   that mirrors them saw a much larger drain voltage than the sinks. The
+   sinks are 10% wider than the reference, which centres the common mode
+   within 6 mV at every corner.
+
+Loop bench
+----------
+
+Reference at 158 V
+   The 1 A injections of eight copies of the network coupled through shared
+   1 kOhm reference and VCM nodes. Each copy now has its own source
+   resistors and VCM divider.
+
+Time step too small with 1 TH inductors
+   Inductors that set the DC operating point stopped the transient.
+   1 GOhm resistors replace them.
+
+Switches and clocks
+-------------------
+
+T-switch closed at 10 Ohm
+   The T-switch's tgates were wired with CK on a signal port. The port
+   order is fixed.
+
+Clock generator at 1.4 uA in power-down
+   A pfet_01v8 of L = 0.15 um leaks about 0.1 uA per um at ff and 105 C.
+   Every PMOS in the logic blocks is 0.25 um long, which brings the clock
+   generator to 1 nA.
+
+Comparator repeating its last bit
+   OUTP and OUTN drove the SR latch directly, so their loads depended on
+   the latch state and a 1 mV input gave the previous decision. Equal
+   buffers with a low threshold now sit between them.
+
+Comparator stuck at ss in simulation
+   With the default trtol ngspice stepped over the whole P2 edge and the
+   comparator rested at its balance point. The clocks bench runs with
+   method=gear and trtol=1.
+
+SR latch flipping without a cause
+   In the clocks bench the SR latch flipped about 40 ns after a CLK edge,
+   while the slow gap inverter switched, and not with 0.05 ns steps. The
+   bench forces a time point every 0.5 ns for 200 ns after each CLK edge.
+
+Wrong decisions at ss in the clocks bench
+   With the default reltol of 1e-3 the comparator got four of eight 1 mV
+   decisions wrong at ss, because the tolerance is as large as the input.
+   The clocks bench runs with reltol = 1e-5.
+
+SR latch reset by the precharge
+   In the first tone run the bit changed at the rising CLK edge in some
+   cycles, so the DAC used another level than the decision before (91 of
+   224 cycles). When P2 falls, the precharge raises the low output, which
+   turns on the regenerative NMOS of the high output and can pull that
+   output down into its discharged drain node. In that run the dip reached
+   the SR latch's reset input. The run used trapezoidal integration, which
+   later proved unreliable for these latches (below), so the size of the
+   dip in silicon is not known. The latch inputs are now NOR gates closed
+   by P2EB, which rises a few ns before P2 falls, so the latch ignores the
+   precharge whatever the dip.
+
+Bias and sequencer
+------------------
+
+IB1 drifting by 1%
+   The bias current seemed to drift slowly in the startup bench. It was
+   trapezoidal ringing on the 0 V sense sources, and the bench runs with
+   Gear.
+
+Start-up window shorter than the limit
+   The startup bench watched IB1 for 150 us after each event, less than
+   the 250 us that bias_startup allows, and a core that never started made
+   the bench stop with an error in place of a figure. Each window is now
+   390 us, and a core that never settles reads as the whole window.
+
+A reset inverter for every flip-flop
+   abc gave each flip-flop's reset its own inverter (12 in all). Synthesis
+   runs opt_merge -share_all after abc.
+
+Output ports without a driver
+   Yosys did not know the kit cells, so check reported undriven outputs.
+   The Liberty file is read with -lib before synthesis.
+
+Whole circuit
+-------------
+
+Kit flip-flops counting wrongly
+   READY rose on the 11th to 22nd rising edge in place of the 32nd when CLK
+   had edges of 5 ns or more. ngspice stepped across the flip-flops'
+   internal transitions; with a 0.5 ns maximum step the same netlist
+   counted correctly. The benches drive CLK with 1 ns edges through
+   1 kOhm.
+
+Decisions that depend on the time step
+   With trapezoidal integration, and with Gear at the default trtol of 7,
+   the comparator's outputs swung between both states within one P2 edge,
+   and the bit sequence differed from runs with trtol = 1 or
+   chgtol = 1e-16, which agreed with each other.
+
+DAC latch and counter flipping under device bypass
+   With Gear at trtol = 3 and device bypass, the first whole set of tone
+   runs had the DAC latch change state at a P2 edge while its input held
+   (3 cycles at ff, 12 in one mismatch sample at tt), and READY came 1 to 5
+   edges late at ss and in two samples. A 56-cycle run at ff showed the
+   flip with bypass, and none without it or with chgtol = 1e-16. Without
+   bypass, trtol = 5 let READY rise on the 5th edge and trapezoidal
+   integration on the 16th. Device bypass is off in every
+   whole-circuit bench.
+
+Clock edges stepped across
+   After the DAC latch and counter faults above, READY still came one edge
+   late at ss and in two mismatch samples. The time points showed one
+   32 ns step across a 1 ns CLK edge, which the kit flip-flops of the
+   sequencer then took as no edge. With a maximum step of tclk/10 this
+   happened at some edges only. The whole-circuit benches use a maximum
+   step of tclk/50, and the macro now buffers CLK (clkin) before the
+   sequencer and the clock generator, so that the flip-flops see an edge
+   that their own buffer sets. Either change alone gave READY on the 32nd
+   edge at ss.
+
+Latches flipping in the non-overlap gap
+   At ff one run had BIT and the DAC latch change state together in one
+   1 ns step during the gap after P1, with the comparator in reset and the
+   DAC latch closed. Newton had settled on the other state of the
+   bistable circuits. The same 69 cycles with a maximum step of tclk/50
+   ran without it.
+
+Power-down current of 3.8 uA at tt and 105 C
+   Every other cycle the bench's flip-flop on BIT sat at mid-rail for a
+   whole CLK high phase and drew 31 uA from VDD, which the bench counted
+   as the macro's. The load flip-flops now have a supply of their own.
+
+DAC latch flipping at a P2 edge
+   With Gear at trtol = 2, a maximum step of tclk/50 and the clock buffer
+   in place, four of six 256-cycle tone runs still had one or two cycles
+   in which the DAC latch changed state as P2 rose while its input held.
+   The amplitude was within 0.11 dB in every run. The latch's inner nodes
+   hold less charge than ngspice's chgtol of 1e-14 C, so they do not limit
+   the step. Earlier short runs with trtol = 1 (50 cycles at tt) and with
+   chgtol = 1e-16 (56 cycles at ff) showed no flip. The whole-circuit
+   benches run with trtol = 1.
+
+Tone run over 20 minutes
+   The first 256-cycle run at tt had not finished after 20 minutes. Most of
+   the time went into loading the matrix of about 680 transistors, more
+   than half of them the sequencer's kit cells, and reltol = 1e-4 took
+   three times the time steps of the default. KLU at the default reltol
+   cut a 40-cycle part of the run from 166 s to 56 s (with device bypass,
+   which was later dropped). The time-step control that the latches need
+   costs much of that again, so a 256-cycle run takes more than the
+   8 CPU-minutes that the plan allows (README, Verification).

@@ -1,0 +1,1 @@
+"""MARTEN measurement and model code."""

@@ -1,0 +1,113 @@
+"""Bitstream measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """The input can't give a figure."""
+
+
+def hann(length):
+    """Periodic Hann window."""
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
+
+
+def tone_amplitude(bits, clock_hz, tone_hz):
+    """Amplitude and phase of a tone in a +-1 bitstream.
+
+    The stream is demodulated in one bin at the tone frequency, which is the
+    I/Q demodulation at fs/4 rotated by the tone's offset from fs/4.
+    """
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or len(bits) < 16:
+        raise MeasurementError(f"need a one-dimensional stream of at least 16 bits, got shape {bits.shape}")
+    if not np.all(np.isfinite(bits)):
+        raise MeasurementError("the stream holds a value that is not finite")
+    if not 0 < tone_hz < clock_hz / 2:
+        raise MeasurementError(f"tone {tone_hz} Hz is outside 0 to half of {clock_hz} Hz")
+
+    # demodulate at fs/4
+    index = np.arange(len(bits))
+    window = hann(len(bits))
+    quarter = np.exp(-0.5j * np.pi * index)
+    baseband = window * bits * quarter
+
+    # rotate to the tone
+    offset = 2 * np.pi * (tone_hz - clock_hz / 4) / clock_hz
+    product = np.sum(baseband * np.exp(-1j * offset * index))
+    amplitude = 2 * abs(product) / np.sum(window)
+    phase = math.atan2(product.real, -product.imag)
+    return amplitude, phase
+
+
+def amplitude_error_db(measured, expected):
+    """Size of the amplitude error in dB, whichever its sign."""
+    if not (measured > 0 and expected > 0 and math.isfinite(measured) and math.isfinite(expected)):
+        raise MeasurementError(f"amplitudes must be positive and finite: {measured}, {expected}")
+    return abs(20 * math.log10(measured / expected))
+
+
+def dac_mismatches(bits, dac_bits, first=1):
+    """Cycles whose DAC bit differs from the decision of the cycle before.
+
+    bits[n] is the decision y[n] and dac_bits[n] the level that the DAC
+    applied in the same cycle, which must be y[n-1]. The decision before
+    the first cycle is first, which the reset forces.
+    """
+    bits, dac_bits = np.asarray(bits), np.asarray(dac_bits)
+    if bits.shape != dac_bits.shape or bits.ndim != 1 or len(bits) < 2:
+        raise MeasurementError(f"need two streams of equal length, got {bits.shape} and {dac_bits.shape}")
+    previous = np.concatenate([[first], bits[:-1]])
+    return [int(n) for n in np.nonzero(dac_bits != previous)[0]]
+
+
+def sample(times, values, instants, threshold):
+    """Logic levels of a waveform at the given instants."""
+    times, values, instants = (np.asarray(x, dtype=float) for x in (times, values, instants))
+    if len(times) < 2 or times.shape != values.shape:
+        raise MeasurementError("the waveform is empty or its columns differ in length")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("the waveform's time column goes backwards")
+    if len(instants) and (instants.min() < times[0] or instants.max() > times[-1]):
+        raise MeasurementError(f"an instant lies outside the waveform ({times[0]:g} to {times[-1]:g} s)")
+    return np.where(np.interp(instants, times, values) > threshold, 1, -1)
+
+
+def blackman_harris(length):
+    """Four-term Blackman-Harris window, periodic."""
+    phase = 2 * np.pi * np.arange(length) / length
+    return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+
+
+def snr_db(bits, clock_hz, tone_hz, band_hz):
+    """In-band SNR of a bitstream that holds one tone of known frequency.
+
+    The tone is removed by a least-squares fit at its frequency, and the
+    rest is integrated over band_hz = (low, high) with a Blackman-Harris
+    window.
+    """
+    bits = np.asarray(bits, dtype=float)
+    low, high = band_hz
+    if bits.ndim != 1 or len(bits) < 256 or not np.all(np.isfinite(bits)):
+        raise MeasurementError(f"need a finite one-dimensional stream of at least 256 bits, got shape {bits.shape}")
+    if not 0 <= low < tone_hz < high <= clock_hz / 2:
+        raise MeasurementError(f"tone {tone_hz} Hz must lie inside the band {low} to {high} Hz below half of {clock_hz} Hz")
+
+    # remove the tone
+    index = np.arange(len(bits))
+    angle = 2 * np.pi * tone_hz / clock_hz * index
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(len(bits))])
+    fit, *_ = np.linalg.lstsq(basis, bits, rcond=None)
+    rest = bits - basis @ fit
+    signal = (fit[0] ** 2 + fit[1] ** 2) / 2
+
+    # integrate the rest over the band
+    window = blackman_harris(len(bits))
+    spectrum = np.abs(np.fft.rfft(rest * window)) ** 2 * 2 / (len(bits) * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(len(bits), 1 / clock_hz)
+    noise = np.sum(spectrum[(frequency >= low) & (frequency <= high)])
+    if noise <= 0:
+        raise MeasurementError("no noise in the band")
+    return 10 * math.log10(signal / noise)

@@ -1,0 +1,45 @@
+"""Results table tests"""
+
+import pytest
+
+from marten.results import ResultsError, read_values, table, worst
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0]])
+def test_worst_of_a_minimum_is_the_lowest(values):
+    assert worst(values, low=0.5) == 1.0
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [3.0, 2.0, 1.0]])
+def test_worst_of_a_maximum_is_the_highest(values):
+    assert worst(values, high=5.0) == 3.0
+
+
+@pytest.mark.parametrize("values", [[31.0, 32.0, 34.0], [34.0, 32.0, 31.0]])
+def test_worst_of_an_exact_value_is_the_furthest(values):
+    assert worst(values, low=32.0, high=32.0) == 34.0
+
+
+def test_worst_needs_values_and_limits():
+    with pytest.raises(ResultsError):
+        worst([], low=1.0)
+    with pytest.raises(ResultsError):
+        worst([1.0])
+
+
+def test_table_from_a_run(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "gain,tt,70.0,dB,schematic\ngain,ss temp=-40,63.0,dB,schematic\ngain,ss temp=105,65.0,dB,schematic\n")
+    rows = {"gain": {"name": "gain", "min": 62, "unit": "dB"}, "snr": {"name": "snr", "min": 52, "unit": "dB"}}
+    text = table(rows, read_values(path), "R1")
+    assert "| gain | >= 62 | dB | 70 | 63 |  | schematic | R1 |" in text
+    assert "| snr | >= 52 | dB |  |  |  | not built |  |" in text
+
+
+@pytest.mark.parametrize("body", ["row,where\ngain,tt\n", "row,where,value\ngain,xx,1\n", "row,where,value\ngain,tt,abc\n"])
+def test_garbled_values_fail(tmp_path, body):
+    path = tmp_path / "values.csv"
+    path.write_text(body)
+    with pytest.raises(ResultsError):
+        read_values(path)
