@@ -173,5 +173,6 @@ Tone run over 20 minutes
    three times the time steps of the default. KLU at the default reltol
    cut a 40-cycle part of the run from 166 s to 56 s (with device bypass,
    which was later dropped). The time-step control that the latches need
-   costs much of that again, so a 256-cycle run takes more than the
-   8 CPU-minutes that the plan allows (README, Verification).
+   costs much of that again, so a 256-cycle run takes 22 to 27 CPU-minutes
+   (run C1 in the README), against the 8 CPU-minutes that the plan allows.
+   It stays on the pending list.
