@@ -3,17 +3,19 @@ Loop stability of the integrators and their common-mode loops
 * network takes a series voltage and another a shunt current at the same point.
 * Resistors of 1 GOhm and a behavioural copy of the CMFB's steady state only
 * set the operating point of the floating summing and CMC nodes. Each copy has
-* its own source resistors and VCM divider, because the 1 A injections would
-* otherwise couple the copies through the shared reference nodes. The network
-* must be kept equal to circuits/resonator.spice.
+* its own source resistors, bias and VCM divider, because the 1 A injections
+* would otherwise couple the copies through the shared reference nodes. The
+* network holds the devices of circuits/resonator.spice with the OTA outputs
+* and CMC nodes split, and tests/test_loop_network.py fails when they differ.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/switch.spice
 .include ../circuits/capacitors.spice
 .include ../circuits/ota.spice
 .include ../circuits/cmfb.spice
 .include ../circuits/vcm.spice
 .include ../circuits/comparator.spice
+.include ../circuits/bias.spice
+.include ../circuits/wires.spice
 .param vdd=1.8
 
 * device under test: the resonator netlist with its OTA outputs and CMC nodes
@@ -21,25 +23,25 @@ Loop stability of the integrators and their common-mode loops
 .subckt network VDD VSS VREFP_SRC VREFN_SRC INP_SRC INN_SRC P1 P1B P1E P1EB P2 P2B P2E P2EB DP DN HOLD
 + vs1=0 is1=0 vs2=0 is2=0 vc1=0 ic1=0 vc2=0 ic2=0
 
-* source impedances and bias, one set per copy so that the copies stay independent
+* source impedances, bias and loads, one set per copy so that the copies stay independent
 RRP VREFP_SRC VREFP 1k
 RRN VREFN_SRC VREFN 1k
 RIP INP_SRC INP 10k
 RIN INN_SRC INN 10k
-IIB1 VDD IB1 0.75u
-IIB2 VDD IB2 0.5u
+XBIAS VDD VSS VDD IB1 IB2 bias
 XVCM VDD VSS VREFP VREFN VCM VDD vcm
 XCMP VDD VSS X2P X2N VSS VDD BIT BITB HOLD comparator
+XWIRES VSS VCM sum1p sum1n sum2p sum2n x1p x1n X2P X2N top1p top1n top2p top2n in1p in1n fb1p fb1n in2p in2n dacp dacn cmc1 cmc2 resonator_wires
 
 * integrator I1
-XOTA1 VDD VSS sum1n sum1p O1P O1N CMC1O IB1 ota
-XCMFB1 VDD VSS x1p x1n cmc1 VCM IB1 P1 P1B P2 P2B cmfb
+XOTA1 VDD VSS sum1n sum1p O1P O1N CMC1O IB1 vcmb1 ota
+XCMFB1 VDD VSS x1p x1n cmc1 VCM vcmb1 P1 P1B P2 P2B cmfb
 XRST1P sum1p x1p VCM HOLD VDD VSS tswitch
 XRST1N sum1n x1n VCM HOLD VDD VSS tswitch
 
 * integrator I2
-XOTA2 VDD VSS sum2n sum2p O2P O2N CMC2O IB2 ota
-XCMFB2 VDD VSS X2P X2N cmc2 VCM IB2 P1 P1B P2 P2B cmfb
+XOTA2 VDD VSS sum2n sum2p O2P O2N CMC2O IB2 vcmb2 ota
+XCMFB2 VDD VSS X2P X2N cmc2 VCM vcmb2 P1 P1B P2 P2B cmfb
 XRST2P sum2p X2P VCM HOLD VDD VSS tswitch
 XRST2N sum2n X2N VCM HOLD VDD VSS tswitch
 
@@ -79,31 +81,6 @@ XTOP2NC top2n VCM P2E P2EB VDD VSS tgate
 XTOP2PS top2p sum2p P1 P1B VDD VSS tgate
 XTOP2NS top2n sum2n P1 P1B VDD VSS tgate
 
-* estimated wire loads
-Cw_sum1p sum1p VSS 5f
-Cw_sum1n sum1n VSS 5f
-Cw_sum2p sum2p VSS 5f
-Cw_sum2n sum2n VSS 5f
-Cw_x1p x1p VSS 15f
-Cw_x1n x1n VSS 15f
-Cw_x2p X2P VSS 15f
-Cw_x2n X2N VSS 15f
-Cw_top1p top1p VSS 5f
-Cw_top1n top1n VSS 5f
-Cw_top2p top2p VSS 5f
-Cw_top2n top2n VSS 5f
-Cw_in1p in1p VSS 5f
-Cw_in1n in1n VSS 5f
-Cw_fb1p fb1p VSS 5f
-Cw_fb1n fb1n VSS 5f
-Cw_in2p in2p VSS 5f
-Cw_in2n in2n VSS 5f
-Cw_dacp dacp VSS 5f
-Cw_dacn dacn VSS 5f
-Cw_vcm VCM VSS 30f
-Cw_ib1 IB1 VSS 10f
-Cw_ib2 IB2 VSS 10f
-
 * differential injection at the OTA outputs
 VS1P x1p O1P dc 0 ac {vs1}
 VS1N x1n O1N dc 0 ac {vs1} 180
@@ -125,9 +102,9 @@ R1P x1p sum1p 1g
 R1N x1n sum1n 1g
 R2P X2P sum2p 1g
 R2N X2N sum2n 1g
-BCM1 CMD1 VSS v=(v(x1p)+v(x1n))/2-v(VCM)+v(IB1)
+BCM1 CMD1 VSS v=(v(x1p)+v(x1n))/2-v(VCM)+v(vcmb1)
 RCM1 CMD1 cmc1 1g
-BCM2 CMD2 VSS v=(v(X2P)+v(X2N))/2-v(VCM)+v(IB2)
+BCM2 CMD2 VSS v=(v(X2P)+v(X2N))/2-v(VCM)+v(vcmb2)
 RCM2 CMD2 cmc2 1g
 .ends network
 

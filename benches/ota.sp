@@ -1,81 +1,74 @@
-OTA open-loop gain over the output swing and input noise
-* A slow servo holds the differential output at each point of the swing and a
-* behavioural level shifter stands for the switched-capacitor CMFB in its
-* steady state (CMC = output common mode - VCM + VCMB). Both are open at 1 Hz,
-* where the gain is read.
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuits/ota.spice
+OTA gain inside the resonator core over the integrator swing
+* A fs/4 square wave at the input makes the resonator ring up, so that x1 and x2 pass through
+* their whole swing. At the end of each integrating phase the summing nodes and outputs are
+* settled, and marten.gain takes each OTA's gain from the slope between them.
 .param vdd=1.8
+.param tclk=250u
+.param release={4*tclk}
+.param tstop={release+28*tclk}
+.param pump=0.0675 $ 0.15 VREF differential, rings x1 past its swing within 24 cycles
+.csparam supply_v={vdd}
 
-* device under test with its servo and common-mode loop
-.subckt openloop VDD VSS VCM OUTP OUTN TARGET ibias=0.75u
-IIB VDD IB {ibias}
-XOTA VDD VSS INP INN OUTP OUTN CMC IB ota
-BERR ERR VSS v=-(v(OUTP)-v(OUTN)-v(TARGET))
-RSERVO ERR SERVO 1g
-CSERVO SERVO VSS 1
-VAC DRIVE SERVO dc 0 ac 1
-BINP INPS VSS v=v(VCM)+v(DRIVE)/2
-BINN INNS VSS v=v(VCM)-v(DRIVE)/2
-RINP INPS INP 1k
-RINN INNS INN 1k
-BCMC CMCS VSS v=(v(OUTP)+v(OUTN))/2-v(VCM)+v(IB)
-RCMC CMCS CMC 1k
-.ends openloop
+.include ../circuits/bias.spice
+.include ../circuits/vcm.spice
+.include ../circuits/clockgen.spice
+.include ../circuits/comparator.spice
+.include ../circuits/resonator.spice
 
-* sources
-VDD vdd 0 {vdd}
-VCM vcm 0 0.8
-VT1 target1 0 0
-VT2 target2 0 0
+* supply, ramped, then the bias and clocks enabled
+VDD vdd 0 PWL(0 0 10u {vdd})
+VSS vss 0 0
+VEN en_src 0 PWL(0 0 20u 0 20.01u {vdd})
+REN en_src en 1k
 
-* amplifiers of integrators 1 and 2
-X1 vdd 0 vcm out1p out1n target1 openloop ibias=0.75u
-X2 vdd 0 vcm out2p out2n target2 openloop ibias=0.5u
+* clock, and the integrators held in reset for four cycles
+VCLK clk_src 0 PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+RCLK clk_src clk 1k
+VHOLD hold_src 0 PWL(0 0 10u {vdd} {release} {vdd} {release+10n} 0)
+RHOLD hold_src hold 1k
 
-* analysis and measures
+* DAC level held at y = +1
+VDP dp_src 0 PWL(0 0 10u {vdd})
+VDN dn_src 0 0
+RDP dp_src dp 1k
+RDN dn_src dn 1k
+
+* reference
+VREFP refp_src 0 1.25
+VREFN refn_src 0 0.35
+RREFP refp_src vrefp 1k
+RREFN refn_src vrefn 1k
+
+* input, a square wave at fs/4 changing in the middle of P2
+VINP inp_src 0 PULSE({0.8+pump} {0.8-pump} {release+tclk/4} 1u 1u {2*tclk-1u} {4*tclk})
+VINN inn_src 0 PULSE({0.8-pump} {0.8+pump} {release+tclk/4} 1u 1u {2*tclk-1u} {4*tclk})
+RINP inp_src inp 10k
+RINN inn_src inn 10k
+
+* bias, common mode and clocks
+XBIAS vdd vss en ib1 ib2 bias
+XVCM vdd vss vrefp vrefn vcm en vcm
+XCLK vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
+
+* device under test
+XRES vdd vss inp inn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn hold ib1 ib2 x2p x2n resonator
+
+* load, the comparator in reset
+XCMP vdd vss x2p x2n vss vdd bit bitb vss comparator
+CVCM vcm vss 1p
+
+.save v(p1) v(p2) v(xres.x1p) v(xres.x1n) v(xres.sum1p) v(xres.sum1n) v(x2p) v(x2n) v(xres.sum2p) v(xres.sum2n)
+* The summing nodes move by about x/A, near 100 uV, so the run resolves them to well under 1 uV.
+.option method=gear reltol=1e-5 vntol=1e-7
+.tran 1u {tstop} 0 {tclk/50}
+
 .control
 set num_threads=1
-
-* sweep the differential output over each swing: +-0.38 V and +-0.23 V per side
-let lowest1 = 1000
-let lowest2 = 1000
-let point = 0
-while point < 9
-  let level1 = -0.76+0.19*point
-  let level2 = -0.46+0.115*point
-  alter vt1 dc = $&level1
-  alter vt2 dc = $&level2
-  op
-  let miss1 = abs(v(out1p)-v(out1n)-level1)
-  let miss2 = abs(v(out2p)-v(out2n)-level2)
-  if miss1 > 1e-3
-    echo Error: integrator 1 amplifier missed its output level by $&miss1 V
-  end
-  if miss2 > 1e-3
-    echo Error: integrator 2 amplifier missed its output level by $&miss2 V
-  end
-  ac lin 1 1 1
-  let gain1 = db(v(out1p)-v(out1n))
-  let gain2 = db(v(out2p)-v(out2n))
-  echo output $&level1 V: $&gain1 dB, output $&level2 V: $&gain2 dB
-  if gain1 < const.lowest1
-    let lowest1 = gain1
-  end
-  if gain2 < const.lowest2
-    let lowest2 = gain2
-  end
-  let point = point+1
-end
-echo gain_db = $&const.lowest1
-echo gain_db = $&const.lowest2
-
-* estimate the input noise of integrator 1 from .noise, at the centre of its swing
-alter vt1 dc = 0
-noise v(out1p,out1n) v.x1.vac lin 1 1k 1k
-let noise_1k_uv = inoise_spectrum*1e6
-echo noise_1k_uv = $&noise_1k_uv
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata gain.dat v(p1) v(p2) v(xres.x1p) v(xres.x1n) v(xres.sum1p) v(xres.sum1n) v(x2p) v(x2n) v(xres.sum2p) v(xres.sum2n)
+print supply_v
 .endc
-
 .end

@@ -5,6 +5,7 @@
 
 .include ../circuits/marten.spice
 .include ../circuits/resonator.spice
+.include ../build/sequencer.spice
 
 * supply, ramped with PD high
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -35,12 +36,10 @@ XBITFF clk bit vss vss vload vload bit_q sky130_fd_sc_hd__dfxtp_1
 XREADYFF clk ready vss vss vload vload ready_q sky130_fd_sc_hd__dfxtp_1
 
 .save i(VDD)
-* KLU runs the whole circuit about three times faster than the default solver. Gear with trtol=1
-* keeps the steps short across the comparator, the latches and the kit flip-flops, which flipped
-* or miscounted with trapezoidal steps, with device bypass, and now and then with trtol=2.
-.option klu method=gear trtol=1
-* With a maximum step of tclk/10 ngspice stepped across some 1 ns clock edges in one 32 ns step,
-* and the kit flip-flops then missed a count. tclk/50 resolves every edge.
+* KLU runs the whole circuit about three times faster than the default solver. Gear keeps the
+* comparator's regeneration from ringing. Tolerances are ngspice's defaults.
+.option klu method=gear
+* A maximum step of tclk/50 keeps each clock edge under the step control. tclk/10 ran no faster.
 .tran 0.1u {tstop} 0 {tclk/50}
 
 .control

@@ -1,6 +1,5 @@
 Bias start-up after the supply ramp and after a power-down pulse
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * supply
 VSUPPLY SUPPLY 0 PWL(0 0 10u {vdd})
@@ -13,16 +12,21 @@ RENABLE ENSOURCE EN 1k
 
 * device under test
 .include ../circuits/bias.spice
+.include ../circuits/ota.spice
 XBIAS VDD 0 EN IB1 IB2 bias
 
-* loads
-* Each load is an OTA reference diode with its eightfold tail mirror.
+* loads, the two OTAs that the bias feeds, with their outputs and CMC held at the common mode
 VSENSE1 IB1 REF1 0
-XREF1 REF1 REF1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL1 VDD REF1 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XOTA1 VDD 0 VCM VCM OUT1P OUT1N CMC1 REF1 VCMB1 ota
 VSENSE2 IB2 REF2 0
-XREF2 REF2 REF2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL2 VDD REF2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XOTA2 VDD 0 VCM VCM OUT2P OUT2N CMC2 REF2 VCMB2 ota
+VCM VCM 0 0.8
+ROUT1P OUT1P VCM 100k
+ROUT1N OUT1N VCM 100k
+ROUT2P OUT2P VCM 100k
+ROUT2N OUT2N VCM 100k
+RCMC1 CMC1 VCMB1 1k
+RCMC2 CMC2 VCMB2 1k
 
 * saves
 .save i(VSENSE1) i(VSENSE2) i(VSUPPLY)

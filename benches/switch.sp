@@ -1,6 +1,5 @@
 Switch on-resistance
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/switch.spice
 .param vdd=1.8
 

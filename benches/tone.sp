@@ -17,6 +17,7 @@
 
 .include ../circuits/marten.spice
 .include ../circuits/resonator.spice
+.include ../build/sequencer_cosim.spice
 
 * supply, ramped with PD high
 VDD vdd 0 PWL(0 0 10u {vdd})
@@ -55,17 +56,19 @@ CVCM vcm vss 1p
 
 .save v(clk) v(bit) v(xdut.dp) v(ready)
 
-* KLU runs the whole circuit about three times faster than the default solver. Gear with trtol=1
-* keeps the steps short across the comparator, the latches and the kit flip-flops, which flipped
-* or miscounted with trapezoidal steps, with device bypass, and now and then with trtol=2.
-.option klu method=gear trtol=1
-* With a maximum step of tclk/10 ngspice stepped across some 1 ns clock edges in one 32 ns step,
-* and the kit flip-flops then missed a count. tclk/50 resolves every edge.
-.tran 1u {tstop} 0 {tclk/50}
+* KLU runs the whole circuit about three times faster than the default solver. With trapezoidal
+* steps the DAC level missed the previous decision in 6 of 300 cycles at ss and ff, and with Gear
+* in none. Tolerances are ngspice's defaults. Device bypass, which skips the devices whose
+* voltages have not moved, cut a 40-cycle run from 113 to 77 CPU seconds.
+.option klu method=gear bypass=1
+.tran 1u {tstop} 0 {tclk/10}
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 where XSPICE devices are present, so restore its default of 7
+set xtrtol=7
 run
+rusage totiter traniter tranpoints accept rejected trantime
 linearize v(clk) v(bit) v(xdut.dp) v(ready)
 set wr_singlescale
 set wr_vecnames

@@ -4,26 +4,18 @@
 .subckt capgroup1 S1P_T S1P_B S1N_T S1N_B I1P_T I1P_B I1N_T I1N_B FBP_T FBP_B FBN_T FBN_B VSS
 * s1 p side, 1 unit
 XCS1P0 S1P_T S1P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ Cu 500 fF, set by kT/C of the input at 105 C
-Cw_s1p_b S1P_B VSS 10f
-Cw_s1p_t S1P_T VSS 2f
 * s1 n side, 1 unit
 XCS1N0 S1N_T S1N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_s1n_b S1N_B VSS 10f
-Cw_s1n_t S1N_T VSS 2f
 * i1 p side, 4 units
 XCI1P0 I1P_T I1P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ a = Cs1/Ci1 = 1/4
 XCI1P1 I1P_T I1P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI1P2 I1P_T I1P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI1P3 I1P_T I1P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_i1p_b I1P_B VSS 40f
-Cw_i1p_t I1P_T VSS 8f
 * i1 n side, 4 units
 XCI1N0 I1N_T I1N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI1N1 I1N_T I1N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI1N2 I1N_T I1N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI1N3 I1N_T I1N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_i1n_b I1N_B VSS 40f
-Cw_i1n_t I1N_T VSS 8f
 * fb p side, 8 units
 XCFBP0 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ c = Cfb/Ci1 = 2, the ratio that places the notch
 XCFBP1 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -33,8 +25,6 @@ XCFBP4 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBP5 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBP6 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBP7 FBP_T FBP_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_fbp_b FBP_B VSS 80f
-Cw_fbp_t FBP_T VSS 16f
 * fb n side, 8 units
 XCFBN0 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBN1 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -44,8 +34,6 @@ XCFBN4 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBN5 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBN6 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCFBN7 FBN_T FBN_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_fbn_b FBN_B VSS 80f
-Cw_fbn_t FBN_T VSS 16f
 .ends capgroup1
 
 * I2 group: Cs2 and Ci2 of both halves
@@ -53,21 +41,13 @@ Cw_fbn_t FBN_T VSS 16f
 * s2 p side, 2 units
 XCS2P0 S2P_T S2P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ b = Cs2/Ci2 = 1
 XCS2P1 S2P_T S2P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_s2p_b S2P_B VSS 20f
-Cw_s2p_t S2P_T VSS 4f
 * s2 n side, 2 units
 XCS2N0 S2N_T S2N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCS2N1 S2N_T S2N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_s2n_b S2N_B VSS 20f
-Cw_s2n_t S2N_T VSS 4f
 * i2 p side, 2 units
 XCI2P0 I2P_T I2P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI2P1 I2P_T I2P_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_i2p_b I2P_B VSS 20f
-Cw_i2p_t I2P_T VSS 4f
 * i2 n side, 2 units
 XCI2N0 I2N_T I2N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCI2N1 I2N_T I2N_B sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Cw_i2n_b I2N_B VSS 20f
-Cw_i2n_t I2N_T VSS 4f
 .ends capgroup2

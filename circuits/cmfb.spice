@@ -5,17 +5,10 @@
 * sense capacitors, top plates on CMC
 XCSP CMC OUTP sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF, large against the 90 fF of sink gates on CMC
 XCSN CMC OUTN sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ matched to XCSP
-Cw_outp OUTP VSS 5f
-Cw_outn OUTN VSS 5f
-Cw_cmc CMC VSS 4f
 
 * refresh capacitors
 XCRP RPT RPB sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ 125 fF, a third of the error removed each cycle
 XCRN RNT RNB sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 $ matched to XCRP
-Cw_rpt RPT VSS 2f
-Cw_rpb RPB VSS 3f
-Cw_rnt RNT VSS 2f
-Cw_rnb RNB VSS 3f
 
 * charge to VCM and VCMB in P2
 XCHPT RPT VCMB P2 P2B VDD VSS tgate

@@ -2,19 +2,21 @@
 
 .subckt comparator VDD VSS INP INN CLK CLKEB Q QB SET
 
-* Every pmos is 0.25 um long. At 0.15 um a pfet_01v8 leaks about 0.1 uA per um at ff, 105 C.
+* Every pmos is 0.25 um long or more. At 0.15 um a pfet_01v8 leaks about 0.1 uA per um at ff, 105 C.
 
 * input pair and tail
-XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in reset, so no static current
-XINP DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for headroom at 0.8 V common mode, ss 1.62 V -40 C
-XINN DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XINP
+* A threshold offset at the quantiser lowers the in-band SNR of this 1-bit loop, so the pairs are
+* sized for an offset of about 1.3 mV sigma at tt.
+XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off in reset, so no static current, wide for the large input pair
+XINP DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt for headroom at 0.8 V common mode, ss 1.62 V -40 C, 48 um2 for offset
+XINN DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XINP
 
 * regenerative pair
 * OUTP falls when INP is higher.
-XNP OUTP OUTN DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration speed
-XNN OUTN OUTP DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XNP
-XPP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration speed
-XPN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XPP
+XNP OUTP OUTN DP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2 for offset
+XNN OUTN OUTP DN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XNP
+XPP OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.8 um2 for offset
+XPN OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XPP
 
 * precharge while CLK is low
 XRDP DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the previous decision from the pair drains
@@ -31,6 +33,9 @@ XBUFP SP OUTP CLKEB VDD VSS comparator_gate
 XBUFN SN OUTN CLKEB VDD VSS comparator_gate
 
 * SR latch, set by SP, forced to L = 1 while SET is high
+* L and LB each drive one long feedback pair, so that each holds more than 1e-14 C of gate charge.
+* With minimum feedback devices ngspice's step control ignored the latch, and a large step could
+* settle it in its other state while the non-overlap delay switched.
 XSETB SETB SET VDD VSS comparator_inv
 XLB LB SP L SET VDD VSS comparator_nor3
 XL L SN SETB LB VDD VSS comparator_aoi21
@@ -61,10 +66,10 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 p
 
 .subckt comparator_nor3 Y A B C VDD VSS
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ feedback, 3 um2 of gate
 XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
-XPB W B X VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
+XPB W B X VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feedback, 3 um2 of gate, wide for the rising edge of LB
 XPC Y C W VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three in series
 .ends comparator_nor3
 
@@ -72,8 +77,8 @@ XPC Y C W VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps
 .subckt comparator_aoi21 Y A B C VDD VSS
 XNA Y A X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series
 XNB X B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two in series
-XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ feedback, 3 um2 of gate
 XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with C
 XPB M B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with C
-XPC Y C M VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ in series with A or B
+XPC Y C M VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ feedback, 3 um2 of gate, wide for the rising edge of L
 .ends comparator_aoi21

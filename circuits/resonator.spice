@@ -2,14 +2,14 @@
 .subckt resonator VDD VSS INP INN VREFP VREFN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB DP DN HOLD IB1 IB2 X2P X2N
 
 * integrator I1, delaying
-XOTA1 VDD VSS sum1n sum1p x1p x1n cmc1 IB1 ota
-XCMFB1 VDD VSS x1p x1n cmc1 VCM IB1 P1 P1B P2 P2B cmfb
+XOTA1 VDD VSS sum1n sum1p x1p x1n cmc1 IB1 vcmb1 ota
+XCMFB1 VDD VSS x1p x1n cmc1 VCM vcmb1 P1 P1B P2 P2B cmfb
 XRST1P sum1p x1p VCM HOLD VDD VSS tswitch
 XRST1N sum1n x1n VCM HOLD VDD VSS tswitch
 
 * integrator I2, non-delaying
-XOTA2 VDD VSS sum2n sum2p X2P X2N cmc2 IB2 ota
-XCMFB2 VDD VSS X2P X2N cmc2 VCM IB2 P1 P1B P2 P2B cmfb
+XOTA2 VDD VSS sum2n sum2p X2P X2N cmc2 IB2 vcmb2 ota
+XCMFB2 VDD VSS X2P X2N cmc2 VCM vcmb2 P1 P1B P2 P2B cmfb
 XRST2P sum2p X2P VCM HOLD VDD VSS tswitch
 XRST2N sum2n X2N VCM HOLD VDD VSS tswitch
 
@@ -51,26 +51,4 @@ XTOP2NC top2n VCM P2E P2EB VDD VSS tgate
 XTOP2PS top2p sum2p P1 P1B VDD VSS tgate
 XTOP2NS top2n sum2n P1 P1B VDD VSS tgate
 
-* estimated wire loads
-Cw_sum1p sum1p VSS 5f
-Cw_sum1n sum1n VSS 5f
-Cw_sum2p sum2p VSS 5f
-Cw_sum2n sum2n VSS 5f
-Cw_x1p x1p VSS 15f
-Cw_x1n x1n VSS 15f
-Cw_x2p X2P VSS 15f
-Cw_x2n X2N VSS 15f
-Cw_top1p top1p VSS 5f
-Cw_top1n top1n VSS 5f
-Cw_top2p top2p VSS 5f
-Cw_top2n top2n VSS 5f
-Cw_in1p in1p VSS 5f
-Cw_in1n in1n VSS 5f
-Cw_fb1p fb1p VSS 5f
-Cw_fb1n fb1n VSS 5f
-Cw_in2p in2p VSS 5f
-Cw_in2n in2n VSS 5f
-Cw_dacp dacp VSS 5f
-Cw_dacn dacn VSS 5f
-Cw_vcm VCM VSS 30f
 .ends resonator

@@ -72,7 +72,63 @@ that P2EB closes a few ns before P2 falls. The precharge at the end of P2
 can pull the high output down for a moment, and the gates keep that dip
 from resetting the latch.
 
+The DAC latch stores its level on two nodes that carry only the gates of
+its long keepers and of the drivers of DP and DN, so the DAC switches'
+charge never reaches its storage loop. The SR latch's feedback gates are
+long for the same reason. Both hold their state at ngspice's default
+tolerances, and the comparator's input pair (24/2 um lvt) keeps its
+offset near 1.3 mV sigma, because a quantiser offset of 0.01 VREF costs
+the loop about 1.5 dB of its lowest SNR over the tone grid.
+
 The sequencer holds HOLD high from PD until the 32nd rising CLK edge after
 PD falls. HOLD closes a T-switch across each integrating capacitor and
 forces the comparator's SR latch to y = +1, so the first DAC level after
 READY is known.
+
+Common mode
+-----------
+
+VCM is the midpoint of a poly divider across the reference. The divider
+is opened at both ends in power-down, and its two end switches are sized
+so that their drops match (a 10 um pfet_01v8_lvt at VREFP and a 2 um
+nfet_01v8 at VREFN), because half of any difference between them appears
+at VCM.
+
+Each OTA has a switched-capacitor CMFB whose sense capacitors hold the
+difference between the output common mode and CMC. In P2 the refresh
+capacitors are charged to VCM on one side and VCMB on the other, and in
+P1 they share that charge with the sense capacitors, so the loop settles
+where the output common mode equals VCM plus the difference between CMC
+and VCMB. Each OTA makes its own VCMB from one unit of its common-mode
+sinks, carrying half the bias current under a half-size cascode, which is
+the gate voltage that the sinks need. The output common mode then sits at
+VCM within the mismatch of the mirrors and the charge of the CMFB
+switches.
+
+Sequencer
+---------
+
+The sequencer is synthesised to kit cells, with a kit buffer (buf_1) on
+each port. The build writes it in two forms from the same netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - File
+     - Used by
+   * - every cell as transistors
+     - build/sequencer.spice
+     - supply and powerdown benches
+   * - the logic as its kit cells' functional models in Icarus, through
+       d_cosim, behind the port buffers as transistors
+     - build/sequencer_cosim.spice
+     - tone and ready benches
+
+The port buffers drive the analog blocks in both forms, so the clock
+generator, the bias and the comparator see the same edges and loads. The
+supply and powerdown benches keep the transistor form, because the logic's
+own current and leakage belong to their figures, and neither figure
+depends on the count. In ngspice the kit flip-flops can miss a count
+where a time step spans a clock edge (doc/failures.rst), so the benches
+that count to READY take the logic from Icarus.

@@ -136,3 +136,74 @@ it. Cases 15 to 17 come from the second review.
      - cmfb_pm_deg is printed for each OTA in each of P1, P2 and HOLD,
        with the CMFB capacitors and loads as in that phase.
      - loop bench (row cmfb_phase_margin)
+   * - 20
+     - The simulation plan charged 8 CPU-minutes a tone run, while run C1
+       measured 22 to 27 and another machine of the same kind over 60, so
+       a 2-core machine could not finish CI within 120 minutes.
+     - serious
+     - The tone run's cost came down first (case 28), then one ss tone run
+       with the extracted core was timed before the rest was built on
+       it. CI prints the sum of the CPU time of every run.
+     - runs T0 and T1 (runs/tone_cost.md); CPU time at the end of CI (run C2)
+   * - 22
+     - Cs1 is one unit a side, so Cs1P and Cs1N can't share the centroid
+       of the I1 array.
+     - minor
+     - Cs1P and Cs1N take the centre column of the I1 array as a pair
+       mirrored about its centre. Ci1, Cfb, Cs2 and Ci2 are built of
+       pairs mirrored about the centre, so they share it.
+     - LVS of the resonator core, doc/layout.png
+   * - 23
+     - Once the core is drawn, LVS refuses the estimated wire loads in its
+       schematic, and benches that instantiate its children directly stay
+       on the schematic.
+     - minor
+     - The wire loads moved to circuits/wires.spice, which only the loop
+       bench includes. Every other bench simulates the extracted core,
+       and the ota bench reads the gain of each OTA inside it.
+     - ota bench on the extracted core (run C2), README table
+   * - 24
+     - The loop bench carries a hand-kept copy of the resonator netlist,
+       which can drift from the product netlist and can't follow the
+       drawn core.
+     - minor
+     - tests/test_loop_network.py fails CI when the loop bench's network
+       and circuits/resonator.spice differ in any device or connection.
+       Stability can't be broken open inside an extracted netlist, so the
+       loop bench stays on the schematic with the wire loads.
+     - tests/test_loop_network.py
+   * - 25
+     - Gain and phase margin were shown at fixed bias currents of 0.75 and
+       0.5 uA, not at what the bias block delivers at that corner
+       (0.54 to 1.07 uA for IB1 over the corners and crossings).
+     - minor
+     - The ota, loop and wake benches take IB1 and IB2 from the bias
+       block, and the startup bench loads the bias block with the two
+       OTAs.
+     - ota, loop and startup benches (run C2), runs/crossed_corners.md
+   * - 26
+     - ready_common_mode had 1.2 mV of margin at ss, VCM sat 9.8 mV below
+       its target at tt, and neither crossed corners nor mismatch had
+       been run.
+     - serious
+     - The divider's end switches were resized so that their drops
+       match, and each OTA makes its CMFB reference from a replica of its
+       sinks. A project row holds the common mode under fixed-seed
+       mismatch at every corner.
+     - ready and wake benches (run C2), runs/crossed_corners.md
+   * - 27
+     - The comparator's SR latch held its state only with a time point
+       forced every 0.5 ns, so its state depended on the simulator's time
+       step.
+     - serious
+     - The latch was mended so that the step control sees it, and the
+       clocks bench uses ngspice's own step control.
+     - clocks bench (run C2)
+   * - 28
+     - A tone run cost 22 to over 60 CPU-minutes, so CI could not finish
+       on a 2-core machine.
+     - serious
+     - The sequencer runs as logic in Icarus in the tone bench, and the
+       latches were mended so that every whole-circuit bench runs at
+       ngspice's default tolerances.
+     - run T1 (runs/tone_cost.md), tone CPU times in the README (run C2)

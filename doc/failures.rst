@@ -29,6 +29,28 @@ Output common mode 12 to 14 mV off at READY
    sinks are 10% wider than the reference, which centres the common mode
    within 6 mV at every corner.
 
+Output common mode 3 to 4 mV low, and more at the hot corners
+   With VCM corrected, both integrators still settled 3.7 and 3.2 mV
+   below it at tt. The CMFB took its reference from the OTA's bias diode,
+   whose drain sits at its gate voltage, while the sinks work with 0.2 V
+   across them under their cascodes, and the 10% wider sinks had been
+   sized to cancel that at one corner only. Each OTA now makes its own
+   reference (VCMB) from one sink unit under a half-size cascode at half
+   the current, so the sinks need the reference voltage at every corner.
+   The remaining error comes from the current ratios of the folding
+   sources and the tail and from the CMFB switches, -2 to +6 mV at the
+   corners, crossed corners included.
+
+Common mode spread of 12 mV under mismatch
+   The first fixed-seed mismatch runs of the wake bench gave a sigma of
+   12 mV for the common mode of x1, and 21 mV in one sample at ss. The
+   OTA's mirrors were written with m, so that the seven tail units, the
+   eleven folding units and the sink pairs each took one mismatch draw
+   for all their units, where the chip averages over them. The sink
+   current is the difference of the folding and input currents, so one
+   draw on the tail moved it by tens of percent. Every unit is now its own
+   instance, as drawn, and the sigma is 3 to 4 mV.
+
 Loop bench
 ----------
 
@@ -85,8 +107,50 @@ SR latch reset by the precharge
    by P2EB, which rises a few ns before P2 falls, so the latch ignores the
    precharge whatever the dip.
 
+SR latch flipping in the non-overlap gap, again
+   With ngspice's default tolerances the comparator's SR latch changed
+   state 10 to 15 ns before P2 rose, three times at ss and once at ff in
+   40-cycle tone runs, and the next decision set it back. L and LB drove
+   only minimum gates, so the latch's nodes held less charge than
+   ngspice's chgtol of 1e-14 C and the step control did not see them. The
+   feedback inputs of the NOR3 and the AOI21 now have 3 um2 of gate each.
+   A sweep of the clocks bench's maximum step from the old 0.5 ns grid to
+   no limit at ss and ff showed no change of state without a cause, so
+   the bench runs with ngspice's own step control.
+
+DAC latch flipping with nothing driving it
+   At trtol 7, 40-cycle tone runs had the DAC latch change state in the
+   gap or at a P2 edge while its input held (4 times at tt, 18 at ss, 4 at
+   ff, and 3 times at ff even with trtol 1). Its storage loop ran through
+   DP and DN, which carry the DAC switches, and its inner nodes held less
+   gate charge than chgtol. DP and DN now come from their own drivers, and
+   long keepers with 3 um2 of gate hold the state. Runs of 40, 100 and 256
+   cycles at tt, ss and ff showed no flip.
+
+trtol ignored in decks with XSPICE devices
+   ngspice lowers trtol to 1 whenever a deck holds an XSPICE device, so
+   the first tone runs with the sequencer in Icarus took as many time
+   points as before. The tone deck sets xtrtol to 7 in its .control
+   section, which restores the default.
+
+Comparator offset of 12 mV sigma
+   Ten mismatch samples at tt gave offsets from -23.5 to 15.5 mV with a
+   2/0.3 um input pair. In the ideal loop with 0.03 VREF of dither an
+   offset of 0.01 VREF lowers the lowest SNR over the tone grid by about
+   1.5 dB. A 24/2 um lvt input pair and 3/0.6 um regenerative pairs give
+   1.3 mV sigma, and a project row holds the offset's mean plus and minus
+   three sigma within 4.5 mV.
+
 Bias and sequencer
 ------------------
+
+VCM 9.8 mV below the reference midpoint
+   The divider's top switch was a pfet_01v8 of 1 um with its source at
+   VREFP = 1.25 V, so its gate overdrive was small and it dropped 25 mV
+   at tt and 50 mV at sf and -40 C, while the bottom nfet dropped 5 mV.
+   Half the difference appeared at VCM. The top switch is now a
+   pfet_01v8_lvt of 10 um and the bottom one an nfet of 2 um, whose drops
+   match within 0.4 mV at every corner and crossed corner.
 
 IB1 drifting by 1%
    The bias current seemed to drift slowly in the startup bench. It was
@@ -166,6 +230,15 @@ DAC latch flipping at a P2 edge
    chgtol = 1e-16 (56 cycles at ff) showed no flip. The whole-circuit
    benches run with trtol = 1.
 
+Sequencer flip-flops dominating the tone run
+   The sequencer's kit cells held more than half of the tone run's 3716
+   circuit equations, and their flip-flops set the step control at every
+   clock edge although they only count to 32 once. The whole-circuit
+   benches that need no transistor-level logic now run the same
+   synthesised netlist as logic in Icarus through d_cosim, behind the
+   kit's port buffers, which stay as transistors. A 40-cycle part of the
+   tone run went from 229 to 97 CPU seconds at the same options.
+
 Tone run over 20 minutes
    The first 256-cycle run at tt had not finished after 20 minutes. Most of
    the time went into loading the matrix of about 680 transistors, more
@@ -175,4 +248,41 @@ Tone run over 20 minutes
    which was later dropped). The time-step control that the latches need
    costs much of that again, so a 256-cycle run takes 22 to 27 CPU-minutes
    (run C1 in the README), against the 8 CPU-minutes that the plan allows.
-   It stays on the pending list.
+   With the sequencer's logic in Icarus, the latches mended so that they
+   hold at ngspice's default tolerances (entries above), trtol back at 7,
+   device bypass on again and the maximum step back at tclk/10, the tone
+   run took 568.7 CPU s against 1859.7 s for the deck of run C1, started
+   side by side (run T1 in runs/tone_cost.md). Bypass and the longer step
+   came back after 40-cycle runs at tt, ss and ff with the mended latches
+   showed no DAC mismatch, and every tone run in CI counts the mismatches
+   over its 256 cycles (run C2 in the README).
+
+Kit flip-flops missing a count at crossed corners
+   In the ready bench at ff, 105 C and 1.62 V, and at sf, -40 C and
+   1.62 V, READY came one edge late, with trtol 7 and with trtol 1 alike.
+   At one CLK edge ngspice took a single 6 ns step from the start of the
+   1 ns ramp, past the breakpoint at its end, and the counter's
+   flip-flops did not count. The kit cells can't be changed, so the ready
+   bench now takes the sequencer's logic from Icarus behind the
+   transistor port buffers, as the tone bench does. The supply and
+   powerdown benches keep the transistor form, since their figures don't
+   depend on the count.
+
+Layout
+------
+
+Core with no devices
+   The first GDS of the resonator core gave LVS no devices at all. The
+   top script's helper procs were named snap and tag, which are Magic
+   commands that the kit's device generators call, so every generated
+   device cell came out empty. The helpers were renamed.
+
+Tap spacing at shared VSS rails
+   Transmission gates stacked upside down to share a VSS rail had their
+   substrate taps 0.26 um apart, against 0.27 um in diff/tap.3. The tap
+   now starts 0.14 um from the cell edge.
+
+Doubled rail vias
+   Two rows sharing a rail each dropped a via2 to the supply line 0.32 um
+   from the other, which broke the via2 and met2 spacing. Each shared rail
+   is now tied once.

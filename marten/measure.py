@@ -1,6 +1,10 @@
 """Bitstream measurements"""
 
+import argparse
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -111,3 +115,18 @@ def snr_db(bits, clock_hz, tone_hz, band_hz):
     if noise <= 0:
         raise MeasurementError("no noise in the band")
     return 10 * math.log10(signal / noise)
+
+
+def read_run(name, description, figures, argv=None):
+    """Parse the run folder argument of a post script and return figures(folder), or None after printing why not."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("give the run folder or set SIGNOFF_DIR")
+    print(f"{name}: reading {arguments.folder}", file=sys.stderr)
+    try:
+        return figures(Path(arguments.folder))
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return None

@@ -38,7 +38,7 @@ def worst(values, low=None, high=None):
     return min(values, key=shortfall)
 
 
-def read_values(path):
+def read_values(path, corners=CORNERS):
     """{(row, corner): [values]} from a run's values.csv."""
     found = {}
     with open(path, newline="") as stream:
@@ -47,7 +47,7 @@ def read_values(path):
             raise ResultsError(f"{path} lacks the columns row, where and value")
         for line in table:
             corner = line["where"].split()[0].rstrip(",")
-            if corner not in CORNERS:
+            if corner not in corners:
                 raise ResultsError(f"{path}: unknown corner in {line['where']!r}")
             try:
                 value = float(line["value"])
@@ -63,29 +63,48 @@ def limit_text(entry):
     return f">= {entry['min']:g}" if "min" in entry else f"<= {entry['max']:g}"
 
 
-def table(rows, values, run):
-    lines = ["| Row | Limit | Unit | tt | ss | ff | Source | Run |", "|---|---|---|---|---|---|---|---|"]
+def source_text(entry, extracted):
+    """Whether a row's figures come from the extracted layout or the schematic, by the bench that makes them."""
+    return "extracted layout" if entry["figure"].split(".")[0] in extracted else "schematic"
+
+
+def table(rows, values, run, corners=CORNERS, extracted=()):
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Source | Run |", "|---" * (len(corners) + 5) + "|"]
     for name, entry in rows.items():
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             found = values.get((name, corner))
             cells.append(f"{worst(found, entry.get('min'), entry.get('max')):.4g}" if found else "")
-        source = "schematic" if any(cells) else "not built"
+        measured = any(cells)
+        source = source_text(entry, extracted) if measured else "not built"
         stretch = " (stretch)" if entry.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(entry)} | {entry.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {source} | {run if any(cells) else ''} |")
+                     + f" | {source} | {run if measured else ''} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="results table of a sign-off run, in Markdown")
-    parser.add_argument("values", help="the run's spec/values.csv")
+    parser.add_argument("values", nargs="+", help="the run's spec/values.csv files")
     parser.add_argument("--config", nargs="+", default=["signoff/marten.limits.toml", "signoff/marten.toml"])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="the corners, in the table's order")
     parser.add_argument("--run", required=True, help="the name of the run, for the table's last column")
+    parser.add_argument("--measured", action="store_true", help="leave out rows with no figure")
+    parser.add_argument("--rows", nargs="+", help="only these rows")
+    parser.add_argument("--extracted", nargs="+", default=[], help="the benches that simulate the extracted layout")
     arguments = parser.parse_args(argv)
-    print(f"results: reading {arguments.values}", file=sys.stderr)
     try:
-        print(table(read_rows(*arguments.config), read_values(Path(arguments.values)), arguments.run))
+        values = {}
+        for path in arguments.values:
+            print(f"results: reading {path}", file=sys.stderr)
+            for key, found in read_values(Path(path), arguments.corners).items():
+                values.setdefault(key, []).extend(found)
+        rows = read_rows(*arguments.config)
+        if arguments.rows:
+            rows = {name: rows[name] for name in arguments.rows}
+        if arguments.measured:
+            rows = {name: entry for name, entry in rows.items() if any(key[0] == name for key in values)}
+        print(table(rows, values, arguments.run, arguments.corners, arguments.extracted))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

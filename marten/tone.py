@@ -1,28 +1,25 @@
 """Tone bench figures"""
 
-import argparse
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, amplitude_error_db, dac_mismatches, sample, tone_amplitude
+from .measure import MeasurementError, amplitude_error_db, dac_mismatches, read_run, sample, tone_amplitude
 
 SETTLING_CYCLES = 32
 RECORD_CYCLES = 256
 WANTED = ("tone_hz", "tone_vpk", "vref", "pd_release_s", "supply_v")
 
 
-def read_parameters(log):
+def read_parameters(log, wanted=WANTED):
     """The bench's parameters as its .control section printed them."""
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match[1].lower() in WANTED:
+        if match and match[1].lower() in wanted:
             found[match[1].lower()] = float(match[2])
-    if missing := [name for name in WANTED if name not in found]:
+    if missing := [name for name in wanted if name not in found]:
         raise MeasurementError(f"{log} does not print {', '.join(missing)}")
     return found
 
@@ -84,16 +81,8 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of one tone bench run")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if not arguments.folder:
-        parser.error("give the run folder or set SIGNOFF_DIR")
-    print(f"tone: reading {arguments.folder}", file=sys.stderr)
-    try:
-        found = figures(Path(arguments.folder))
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"tone: {error}", file=sys.stderr)
+    found = read_run("tone", "figures of one tone bench run", figures, argv)
+    if found is None:
         return 1
     if found["dac_mismatches"]:
         print(f"tone: the DAC bit differs from the previous decision in {found['dac_mismatches']} cycles, first in cycle {found['first_mismatch']}", file=sys.stderr)

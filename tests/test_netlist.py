@@ -120,3 +120,54 @@ def test_command_line(tmp_path, capsys):
     assert netlist.main([str(garbled), str(tmp_path / "garbled.spice")]) == 1
     assert not (tmp_path / "garbled.spice").exists()
     assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_port_buffers(design, kit_pins):
+    text = netlist.build_netlist(design, kit_pins, port_order=["CLK", "RB", "Q"], buffer="sky130_fd_sc_hd__buf_1")
+    lines = cell_lines(text)
+    # buf_1 pins are A VGND VNB VPB VPWR X
+    assert lines[:3] == [
+        "Xbuffer_CLK CLK VSS VSS VDD VDD CLK_core sky130_fd_sc_hd__buf_1",
+        "Xbuffer_RB RB VSS VSS VDD VDD RB_core sky130_fd_sc_hd__buf_1",
+        "Xbuffer_Q Q_core VSS VSS VDD VDD Q sky130_fd_sc_hd__buf_1",
+    ]
+    assert lines[4] == "Xstate_reg CLK_core next RB_core VSS VSS VDD VDD Q_core sky130_fd_sc_hd__dfrtp_1"
+    assert len(lines) == 3 + len(EXPECTED_CELLS)
+
+
+def test_buffer_must_be_a_kit_buffer(design, kit_pins):
+    with pytest.raises(netlist.NetlistError, match="not a kit cell"):
+        netlist.build_netlist(design, kit_pins, buffer="sky130_fd_sc_hd__buf_99")
+    with pytest.raises(netlist.NetlistError, match="not A and X"):
+        netlist.build_netlist(design, kit_pins, buffer="sky130_fd_sc_hd__inv_1")
+
+
+def test_logic_verilog(design, kit_pins):
+    text = netlist.build_logic_verilog(design, kit_pins, port_order=["Q", "CLK", "RB"])
+    assert "`timescale 1ns / 1ps" in text
+    assert "module divider_logic (\n    input wire CLK,\n    input wire RB,\n    output wire Q\n);" in text
+    assert "    sky130_fd_sc_hd__dfrtp_1 Xstate_reg (.CLK(CLK), .D(next), .RESET_B(RB), .Q(Q));" in text
+    assert "VPWR" not in text and "VGND" not in text
+    assert "    wire next;" in text and "    wire n5;" in text
+
+
+def test_cosim_netlist(design, kit_pins):
+    text = netlist.build_cosim_netlist(design, kit_pins, "$ROOT/build/divider.vvp", port_order=["CLK", "RB", "Q"])
+    lines = text.splitlines()
+    assert lines[1] == ".subckt divider VDD VSS CLK RB Q"
+    assert "Ato_logic [CLK_core RB_core] [CLK_logic RB_logic] divider_to_logic" in lines
+    assert "Alogic [CLK_logic RB_logic] [Q_logic] divider_logic" in lines
+    assert "Afrom_logic [Q_logic] [Q_core] divider_from_logic" in lines
+    assert '.model divider_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/divider.vvp"]' in lines
+    assert "Xbuffer_Q Q_core VSS VSS VDD VDD Q sky130_fd_sc_hd__buf_1" in lines
+    assert not [line for line in lines if "dfrtp" in line]
+
+
+def test_command_line_forms(tmp_path):
+    paths = {name: tmp_path / name for name in ("divider.spice", "divider.v", "divider_cosim.spice")}
+    assert netlist.main([str(CASE), str(paths["divider.spice"]), "--ports", "CLK", "RB", "Q",
+                         "--buffer", "sky130_fd_sc_hd__buf_1", "--verilog", str(paths["divider.v"]),
+                         "--cosim", str(paths["divider_cosim.spice"]), "--program", "logic.vvp"]) == 0
+    assert all(path.exists() for path in paths.values())
+    with pytest.raises(SystemExit):
+        netlist.main([str(CASE), str(tmp_path / "x.spice"), "--cosim", str(tmp_path / "y.spice")])

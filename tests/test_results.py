@@ -30,11 +30,24 @@ def test_worst_needs_values_and_limits():
 def test_table_from_a_run(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n"
-                    "gain,tt,70.0,dB,schematic\ngain,ss temp=-40,63.0,dB,schematic\ngain,ss temp=105,65.0,dB,schematic\n")
-    rows = {"gain": {"name": "gain", "min": 62, "unit": "dB"}, "snr": {"name": "snr", "min": 52, "unit": "dB"}}
-    text = table(rows, read_values(path), "R1")
-    assert "| gain | >= 62 | dB | 70 | 63 |  | schematic | R1 |" in text
+                    "gain,tt,70.0,dB,schematic\ngain,ss temp=-40,63.0,dB,schematic\ngain,ss temp=105,65.0,dB,schematic\n"
+                    "margin,tt,60.0,deg,schematic\nmargin,ff,58.0,deg,schematic\n")
+    rows = {"gain": {"name": "gain", "figure": "ota.gain_db", "min": 62, "unit": "dB"},
+            "snr": {"name": "snr", "figure": "model.snr_db", "min": 52, "unit": "dB"},
+            "margin": {"name": "margin", "figure": "loop.pm_deg", "min": 55, "unit": "deg"}}
+    text = table(rows, read_values(path), "R1", extracted=("ota", "tone"))
+    assert "| gain | >= 62 | dB | 70 | 63 |  | extracted layout | R1 |" in text
     assert "| snr | >= 52 | dB |  |  |  | not built |  |" in text
+    assert "| margin | >= 55 | deg | 60 |  | 58 | schematic | R1 |" in text
+
+
+def test_table_at_other_corners(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ngain,ss_cold,66.0,dB,schematic\ngain,ff_hot,71.0,dB,schematic\n")
+    rows = {"gain": {"name": "gain", "figure": "ota.gain_db", "min": 62, "unit": "dB"}}
+    text = table(rows, read_values(path, ("ff_hot", "ss_cold")), "X1", ("ff_hot", "ss_cold"))
+    assert text.splitlines()[0] == "| Row | Limit | Unit | ff_hot | ss_cold | Source | Run |"
+    assert "| gain | >= 62 | dB | 71 | 66 | schematic | X1 |" in text
 
 
 @pytest.mark.parametrize("body", ["row,where\ngain,tt\n", "row,where,value\ngain,xx,1\n", "row,where,value\ngain,tt,abc\n"])
