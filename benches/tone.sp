@@ -59,8 +59,10 @@ CVCM vcm vss 1p
 * KLU runs the whole circuit about three times faster than the default solver. With trapezoidal
 * steps the DAC level missed the previous decision in 6 of 300 cycles at ss and ff, and with Gear
 * in none. Tolerances are ngspice's defaults. Device bypass, which skips the devices whose
-* voltages have not moved, cut a 40-cycle run from 113 to 77 CPU seconds.
-.option klu method=gear bypass=1
+* voltages have not moved, cut the run's cost by a third, but with it the comparator's SR latch
+* changed state in the non-overlap gap with no input moving, in one cycle of one mismatch
+* sample, and the same run without it did not. Bypass stays off.
+.option klu method=gear bypass=0
 .tran 1u {tstop} 0 {tclk/10}
 
 .control

@@ -144,7 +144,7 @@ it. Cases 15 to 17 come from the second review.
      - The tone run's cost came down first (case 28), then one ss tone run
        with the extracted core was timed before the rest was built on
        it. CI prints the sum of the CPU time of every run.
-     - runs T0 and T1 (runs/tone_cost.md); CPU time at the end of CI (run C2)
+     - runs T0 to T2 (runs/tone_cost.md); CPU time at the end of CI (run C3)
    * - 22
      - Cs1 is one unit a side, so Cs1P and Cs1N can't share the centroid
        of the I1 array.
@@ -161,7 +161,7 @@ it. Cases 15 to 17 come from the second review.
      - The wire loads moved to circuits/wires.spice, which only the loop
        bench includes. Every other bench simulates the extracted core,
        and the ota bench reads the gain of each OTA inside it.
-     - ota bench on the extracted core (run C2), README table
+     - ota bench on the extracted core (run C3), README table
    * - 24
      - The loop bench carries a hand-kept copy of the resonator netlist,
        which can drift from the product netlist and can't follow the
@@ -180,7 +180,7 @@ it. Cases 15 to 17 come from the second review.
      - The ota, loop and wake benches take IB1 and IB2 from the bias
        block, and the startup bench loads the bias block with the two
        OTAs.
-     - ota, loop and startup benches (run C2), runs/crossed_corners.md
+     - ota, loop and startup benches (run C3), runs/crossed_corners.md
    * - 26
      - ready_common_mode had 1.2 mV of margin at ss, VCM sat 9.8 mV below
        its target at tt, and neither crossed corners nor mismatch had
@@ -190,7 +190,7 @@ it. Cases 15 to 17 come from the second review.
        match, and each OTA makes its CMFB reference from a replica of its
        sinks. A project row holds the common mode under fixed-seed
        mismatch at every corner.
-     - ready and wake benches (run C2), runs/crossed_corners.md
+     - ready and wake benches (run C3), runs/crossed_corners.md
    * - 27
      - The comparator's SR latch held its state only with a time point
        forced every 0.5 ns, so its state depended on the simulator's time
@@ -198,12 +198,16 @@ it. Cases 15 to 17 come from the second review.
      - serious
      - The latch was mended so that the step control sees it, and the
        clocks bench uses ngspice's own step control.
-     - clocks bench (run C2)
+     - clocks bench (run C3)
    * - 28
      - A tone run cost 22 to over 60 CPU-minutes, so CI could not finish
        on a 2-core machine.
      - serious
      - The sequencer runs as logic in Icarus in the tone bench, and the
        latches were mended so that every whole-circuit bench runs at
-       ngspice's default tolerances.
-     - run T1 (runs/tone_cost.md), tone CPU times in the README (run C2)
+       ngspice's default tolerances. A run costs about 0.46 of the deck
+       of run C1, not a third: device bypass reached 0.31 but let the SR
+       latch flip in the simulation, so the rest is listed in
+       signoff/pending (tone_cpu_time).
+     - runs T1 and T2 (runs/tone_cost.md), tone CPU times in the README
+       (run C3)

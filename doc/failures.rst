@@ -252,10 +252,25 @@ Tone run over 20 minutes
    hold at ngspice's default tolerances (entries above), trtol back at 7,
    device bypass on again and the maximum step back at tclk/10, the tone
    run took 568.7 CPU s against 1859.7 s for the deck of run C1, started
-   side by side (run T1 in runs/tone_cost.md). Bypass and the longer step
-   came back after 40-cycle runs at tt, ss and ff with the mended latches
-   showed no DAC mismatch, and every tone run in CI counts the mismatches
-   over its 256 cycles (run C2 in the README).
+   side by side (run T1 in runs/tone_cost.md). Bypass then let the SR
+   latch flip in CI run C2 (below) and was taken out again, which costs
+   1.5 times the CPU time (run T2), so a run now costs about 0.46 of the
+   deck of run C1. That misses the third that a 2-core CI machine needs,
+   and stays in signoff/pending as tone_cpu_time.
+
+SR latch flipping under device bypass
+   In CI run C2, one of the three mismatch samples of the tone run at tt
+   had BIT change from -1 to +1 about 45 ns after P2 fell, in the
+   non-overlap gap, so the DAC applied +1 after a -1 decision (cycle 122
+   of 224). The run repeats exactly with signoff's ngspice settings. With
+   the comparator's nodes saved, SP, SN and SET stayed at 0 V through the
+   gap, and L went from 0 to 1.36 V in a single accepted step of 4.2 ns:
+   nothing drove the latch, and the simulator settled on its other state
+   within one step. The same run with device
+   bypass off made no such step and no DAC mismatch, at 1.5 times the
+   CPU time (runs/tone_cost.md, run T2). The tone bench runs without
+   bypass again, and the cost that bypass saved is listed in
+   signoff/pending (tone_cpu_time).
 
 Kit flip-flops missing a count at crossed corners
    In the ready bench at ff, 105 C and 1.62 V, and at sf, -40 C and

@@ -14,7 +14,9 @@ that runs CI, each under `/usr/bin/time -v`, with nothing else running:
   transistors, Gear at trtol 1, no device bypass, maximum step tclk/50);
 - new: the same command in this tree (sequencer logic in Icarus behind
   its transistor port buffers, Gear at ngspice's default trtol of 7,
-  device bypass, maximum step tclk/10), with the core's schematic.
+  device bypass, maximum step tclk/10), with the extracted core, which
+  adds 800 parasitic capacitors to the core's 238 transistors and 92 MIM
+  units.
 
 | Deck | User CPU | Wall | amp_error_db | DAC mismatches |
 |---|---|---|---|---|
@@ -42,6 +44,37 @@ Taking the bench's two load flip-flops out (5 fF in their place) took 3%
 more time points and saved 5% of CPU time in that 25-cycle part, so they
 stay.
 
+## Run T2: device bypass on and off, in the case that failed
+
+In CI run C2 the third mismatch sample of the tone run at tt failed: the
+comparator's SR latch changed state in the non-overlap gap with no input
+moving (doc/failures.rst, SR latch flipping under device bypass). That
+run's deck (`run.sp` of that sample, with its `cells.spice`) was run again
+outside signoff with signoff's ngspice start-up settings (compatibility
+mode hsa, one thread), under `/usr/bin/time`, on 2026-12-20. It repeats
+run C2's output file byte for byte.
+
+Two pairs, each started together:
+
+| Pair | Deck | User CPU | DAC mismatches |
+|---|---|---|---|
+| 1 | as in run C2, device bypass on | 462.4 s | 1 (cycle 122), as in run C2 |
+| 1 | the same, writing every time point of 12 more nodes | 495.9 s | 1 (cycle 122) |
+| 2 | the same as C2 with 24 more nodes written, bypass on | 477.0 s | 1 (cycle 122) |
+| 2 | as the second of pair 1, with device bypass off | 695.8 s | 0 (amp_error_db 0.0511) |
+
+Writing 12 extra nodes cost about 7% (pair 1), and the bypass-on deck of
+pair 2 wrote 12 nodes more than the bypass-off one, so without bypass the
+run costs about 1.46 to 1.55 times as much. Applied to run T1, the deck
+as it now stands costs about 830 to 880 CPU s, or 0.45 to 0.47 of the
+deck of run C1. That range is a product of measured ratios, not a run of its
+own; CI run C3 gives the CPU time of each tone run as the deck now stands
+(README).
+
+The 25-cycle part in run T1's section was run outside signoff, without
+those start-up settings, so its counts of points are a guide to where the
+time goes and not the figures of a signoff run.
+
 ## Run T0: one ss tone run with the extracted core
 
 Before the benches were moved onto the extracted core, one tone run at
@@ -50,4 +83,4 @@ trtol 1, because ngspice lowers trtol to 1 in any deck with an XSPICE
 device unless xtrtol is set (doc/failures.rst, trtol ignored in decks
 with XSPICE devices).
 
-The CPU time of each tone run in CI is in the README, from run C2.
+The CPU time of each tone run in CI is in the README, from run C3.
