@@ -15,7 +15,7 @@ values.csv of two runs, each made on 2026-12-20 from the project's root:
 - run X1: `signoff sim runs/crossed.toml switch startup ota loop clocks comparator ready powerdown --corner <the ten corners> --samples 0 -j 4 --out build/crossed` (make crossed at the time). Its ready runs at ff_hot_1v62 and sf_cold_1v62 never saw READY, because the kit flip-flops of the transistor sequencer missed a count (doc/failures.rst), and its clocks run at sf_hot_1v98 printed no gap, because the bench took an early phase falling before CLK crossed mid-supply as a missing edge. Both benches were mended, and their rows come from run X2.
 - run X2: `signoff sim runs/crossed.toml ready clocks --corner <the ten corners> --samples 0 -j 6 --out build/crossed2`, with the ready bench taking the sequencer's logic from Icarus and the clocks bench mended.
 
-`make crossed` now runs the benches of the first two tables in one run. The
+`make crossed` now runs the benches of the first two tables in one run and writes their table to build/crossed/table.md. The
 comparator bench's rows draw mismatch samples, which `--samples 0` leaves
 out, so its nominal figures at each crossing come from run X3, in the last
 table.
