@@ -75,6 +75,18 @@ The 25-cycle part in run T1's section was run outside signoff, without
 those start-up settings, so its counts of points are a guide to where the
 time goes and not the figures of a signoff run.
 
+## Run T3: where the rejected points come from
+
+25-cycle parts of run C3's deck at tt (bypass off), run outside signoff
+with its start-up settings on 2026-12-20, four at once: the deck as it
+stands took 34,891 Newton iterations over 7,384 time points, of which
+1,799 were rejected. Raising the Newton limit per time point (itl4) from
+10 to 30 changed none of those counts, so the rejected points come from
+the truncation-error test, not from Newton failing. Taking out the two
+load flip-flops saved 7% of the iterations. CPU times in this run varied
+by 15% between decks with identical counts, so only the counts are
+compared.
+
 ## Run T0: one ss tone run with the extracted core
 
 Before the benches were moved onto the extracted core, one tone run at
