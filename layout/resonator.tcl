@@ -361,10 +361,7 @@ proc draw_left_i1 {} {
     shield [cx 12.6] 50.4 [cx 13.1] 107.0
 
     # integrator output
-    ustub m2 $y5 5.7 1.85 0.32
-    urect m2 1.85 [expr {$y5 - 0.16}] 2.15 102.75
-    uvia 2.0 81.28 2 3
-    urect m3 0 80.98 2.0 81.58
+    output_drop $y5 102.75 81.28
 
     # input and DAC sampling
     set y6 [tgate_row XIN1P 72.0 0 A P1 P1B]
@@ -431,10 +428,31 @@ proc draw_right_i1 {} {
     shield [cx 12.6] 53.4 [cx 13.1] 107.0 {67.4}
 
     # integrator output
-    ustub m2 $y7 5.7 1.85 0.32
-    urect m2 1.85 [expr {$y7 - 0.16}] 2.15 102.75
-    uvia 2.0 82.28 2 3
-    urect m3 0 81.98 2.0 82.58
+    output_drop $y7 102.75 82.28
+}
+
+# Bring an integrator output from the reset switch's terminal at height y
+# along metal2 at u 2 to y_end, and down to its metal3 line at y_via. The
+# run starts at the stub's far edge.
+proc output_drop {y y_end y_via} {
+    ustub m2 $y 5.7 1.85 0.32
+    urect m2 1.85 [expr {$y_end > $y ? $y - 0.16 : $y + 0.16}] 2.15 $y_end
+    uvia 2.0 $y_via 2 3
+    urect m3 0 [expr {$y_via - 0.3}] 2.0 [expr {$y_via + 0.3}]
+}
+
+# Place I2's pair of x1 sampling switches (XIN2 side to X1 in P2, its C
+# switch to VCM in P1) from height y0, joined on metal2 and taken to metal3
+proc x1_sampling {side y0} {
+    set y4 [tgate_row XIN2$side $y0 0 A P2 P2B]
+    strip_stub $y4 X1 16.9 0.32
+    set y5 [tgate_row XIN2${side}C [expr {$y0 + 6.0}] 1 A P1 P1B]
+    strip_stub $y5 VCM 16.9 0.32
+    ustub m2 $y4 14.1 4.85 0.32
+    ustub m2 $y5 14.1 4.85 0.32
+    urect m2 4.85 [expr {$y4 - 0.16}] 5.15 [expr {$y5 + 0.16}]
+    uvia 5.0 [expr {$y0 + 6.08}] 2 3
+    urect m3 0 [expr {$y0 + 5.78}] 5.0 [expr {$y0 + 6.38}]
 }
 
 # Draw the switches beside the left edge of capgroup2 (p side of I2)
@@ -465,21 +483,9 @@ proc draw_left_i2 {} {
     shield [cx 12.6] 209.0 [cx 13.1] [expr {$b + 49.0}] [list [expr {$b + 47.8}]]
 
     # integrator output
-    ustub m2 $y1 5.7 1.85 0.32
-    urect m2 1.85 213.25 2.15 [expr {$y1 + 0.16}]
-    uvia 2.0 [expr {$b + 20.32}] 2 3
-    urect m3 0 [expr {$b + 20.02}] 2.0 [expr {$b + 20.62}]
+    output_drop $y1 213.25 [expr {$b + 20.32}]
 
-    # sampling of x1
-    set y4 [tgate_row XIN2P [expr {$b + 68.0}] 0 A P2 P2B]
-    strip_stub $y4 X1 16.9 0.32
-    set y5 [tgate_row XIN2PC [expr {$b + 74.0}] 1 A P1 P1B]
-    strip_stub $y5 VCM 16.9 0.32
-    ustub m2 $y4 14.1 4.85 0.32
-    ustub m2 $y5 14.1 4.85 0.32
-    urect m2 4.85 [expr {$y4 - 0.16}] 5.15 [expr {$y5 + 0.16}]
-    uvia 5.0 [expr {$b + 74.08}] 2 3
-    urect m3 0 [expr {$b + 73.78}] 5.0 [expr {$b + 74.38}]
+    x1_sampling P [expr {$b + 68.0}]
 }
 
 # Draw the switches beside the right edge of capgroup2 (n side of I2)
@@ -510,21 +516,9 @@ proc draw_right_i2 {} {
     shield [cx 12.6] 209.0 [cx 13.1] [expr {$b + 45.55}] [list [expr {$b + 37.0}]]
 
     # integrator output
-    ustub m2 $y1 5.7 1.85 0.32
-    urect m2 1.85 213.25 2.15 [expr {$y1 + 0.16}]
-    uvia 2.0 [expr {$b + 19.32}] 2 3
-    urect m3 0 [expr {$b + 19.02}] 2.0 [expr {$b + 19.62}]
+    output_drop $y1 213.25 [expr {$b + 19.32}]
 
-    # sampling of x1
-    set y4 [tgate_row XIN2N [expr {$b + 69.0}] 0 A P2 P2B]
-    strip_stub $y4 X1 16.9 0.32
-    set y5 [tgate_row XIN2NC [expr {$b + 75.0}] 1 A P1 P1B]
-    strip_stub $y5 VCM 16.9 0.32
-    ustub m2 $y4 14.1 4.85 0.32
-    ustub m2 $y5 14.1 4.85 0.32
-    urect m2 4.85 [expr {$y4 - 0.16}] 5.15 [expr {$y5 + 0.16}]
-    uvia 5.0 [expr {$b + 75.08}] 2 3
-    urect m3 0 [expr {$b + 74.78}] 5.0 [expr {$b + 75.38}]
+    x1_sampling N [expr {$b + 69.0}]
 }
 
 # Draw the channels between the capacitor groups and the OTAs. Each carries the
