@@ -77,8 +77,10 @@ its long keepers and of the drivers of DP and DN, so the DAC switches'
 charge never reaches its storage loop. The SR latch's feedback gates are
 long for the same reason. Both hold their state at ngspice's default
 tolerances, and the comparator's input pair (24/2 um lvt) keeps its
-offset near 1.3 mV sigma, because a quantiser offset of 0.01 VREF costs
-the loop about 1.5 dB of its lowest SNR over the tone grid.
+offset near 1.3 mV sigma (schematic, run C3 in the README), because a
+quantiser offset of 0.01 VREF costs the ideal loop's model, with 0.03
+VREF of dither, about 1.5 dB of its lowest SNR over the tone grid (a
+design run of marten.loop, not kept as a numbered run).
 
 The sequencer holds HOLD high from PD until the 32nd rising CLK edge after
 PD falls. HOLD closes a T-switch across each integrating capacitor and

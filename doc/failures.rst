@@ -4,6 +4,15 @@ Design failures
 Each entry says what was seen, why, and what changed. Entries stay after
 the fix.
 
+A figure from a numbered run names it: CI runs C1 to C3 (C2 in
+runs/tone_cost.md, C1 and C3 in the README),
+runs T0 to T3 (runs/tone_cost.md) and X1 to X3
+(runs/crossed_corners.md). The other figures were made by the short
+design runs that found and mended each failure, one bench at a time with
+`signoff sim` or a hand-edited copy of a deck, which were not kept as
+numbered runs; whether each of those ran on the schematic or on the
+extracted core was not recorded, except where the entry says so.
+
 OTA
 ---
 
@@ -138,8 +147,9 @@ Comparator offset of 12 mV sigma
    2/0.3 um input pair. In the ideal loop with 0.03 VREF of dither an
    offset of 0.01 VREF lowers the lowest SNR over the tone grid by about
    1.5 dB. A 24/2 um lvt input pair and 3/0.6 um regenerative pairs give
-   1.3 mV sigma, and a project row holds the offset's mean plus and minus
-   three sigma within 4.5 mV.
+   1.3 mV sigma (mean minus and plus three sigma -4.15 and +3.58 mV over
+   ten samples at tt, schematic, run C3), and a project row holds both
+   within 4.5 mV.
 
 Bias and sequencer
 ------------------
