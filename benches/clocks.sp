@@ -4,6 +4,7 @@ Clock generator, comparator and DAC latch
 .include ../circuits/comparator.spice
 .include ../circuits/daclatch.spice
 .include ../circuits/switch.spice
+.include ../circuits/vcm.spice
 .param vdd=1.8
 
 * supplies and references
@@ -36,7 +37,7 @@ CINN inn 0 1p
 
 * devices under test
 XCLOCK vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
-XCOMP vdd 0 inp inn p2 p2eb q qb set comparator
+XCOMP vdd 0 inp inn p2 p2eb q qb set vdd 0 vcm vcm comparator
 XLATCH vdd 0 q qb p1 dp dn daclatch
 
 * loads: switch gates and wiring on each phase
@@ -57,6 +58,11 @@ XDACNP refp dacn dn dp vdd 0 tgate
 CDACP dacp 0 500f
 CDACN dacn 0 500f
 XBIT clk q 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1
+
+* common mode for the dither pairs
+* Both taps of the comparator come from VCM, so that the dither shifts nothing and each 1 mV input
+* stays 1 mV from the threshold. benches/comparator.sp measures the dither levels from the taps.
+XVCM vdd 0 refp refn vcm en tapp tapn vcm
 
 * options
 * The default reltol of 1e-3 is as large as the 1 mV input, so the decisions need 1e-5.

@@ -1,17 +1,29 @@
-Comparator offset and decision time
+Comparator offset, dither levels and decision time
 
 .include ../circuits/clockgen.spice
 .include ../circuits/comparator.spice
 .include ../circuits/daclatch.spice
+.include ../circuits/vcm.spice
 .param vdd=1.8
 .param tclk=250u
-.param vcm=0.8
-.param vfall=0 $ differential input of the decision after a 1
-.param vrise=0 $ differential input of the decision after a 0
+.param vcm_in=0.8
+.param vforce=-0.2 $ far beyond any threshold, forces a 0
+.param vfall0=0 $ differential input of the decision after a 1, dither code 0
+.param vfall1=0
+.param vfall2=0
+.param vfall3=0
+.param vrise0=0 $ differential input of the decision after a 0, dither code 0
+.param vrise1=0
+.param vrise2=0
+.param vrise3=0
 .csparam supply={vdd}
 
-* supply
+* supplies and reference
 VDD vdd 0 {vdd}
+VREFP refp_src 0 1.25
+VREFN refn_src 0 0.35
+RREFP refp_src vrefp 1k
+RREFN refn_src vrefn 1k
 
 * clock, 4 kHz with CLK low (P2) first
 VCLK clk_src 0 PULSE(0 {vdd} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
@@ -21,17 +33,30 @@ RCLK clk_src clk 1k
 VEN en_src 0 PWL(0 0 50u 0 50.01u {vdd})
 REN en_src en 1k
 
-* set for the first decision, released in the P1 after it
-VSET set_src 0 PWL(0 {vdd} 190u {vdd} 190.01u 0)
+* decisions
+* Each dither code takes three decisions from 250 us on: one after a 1, one forced to 0, and one
+* after that 0, with SET in the following P1 so that the next code starts after a 1. The codes run
+* in the order 1, 2, 0, 3, so that the overdrive run can stop after code 1 and both bits change
+* together at one edge.
+
+* set for the first decision, then in the P1 after each decision after a 0
+VSET set_src 0 PWL(0 {vdd} 190u {vdd} 190.01u 0 900u 0 900.01u {vdd} 925u {vdd} 925.01u 0
++ 1650u 0 1650.01u {vdd} 1675u {vdd} 1675.01u 0 2400u 0 2400.01u {vdd} 2425u {vdd} 2425.01u 0)
 RSET set_src set 1k
 
-* comparator input, vfall for the decision at 250 us, -0.2 V at 500 us and vrise at 750 us
-* Each step lands in the middle of P1. SET forces the decision before the one at 250 us to 1, and
-* -0.2 V is far beyond any offset, so it sets the decision before the one at 750 us to 0.
-VINP inp_src 0 PWL(0 {vcm+vfall/2} 437.5u {vcm+vfall/2} 437.51u {vcm-0.1} 687.5u {vcm-0.1}
-+ 687.51u {vcm+vrise/2})
-VINN inn_src 0 PWL(0 {vcm-vfall/2} 437.5u {vcm-vfall/2} 437.51u {vcm+0.1} 687.5u {vcm+0.1}
-+ 687.51u {vcm-vrise/2})
+* dither bits, changing just after the rising CLK edge before each code's first decision
+VD0 d0_src 0 PWL(0 {vdd} 875.005u {vdd} 875.006u 0 2375.005u 0 2375.006u {vdd})
+VD1 d1_src 0 PWL(0 0 875.005u 0 875.006u {vdd} 1625.005u {vdd} 1625.006u 0 2375.005u 0 2375.006u {vdd})
+RD0 d0_src d0 1k
+RD1 d1_src d1 1k
+
+* comparator input, each step in the middle of the P1 before its decision
+VIN vin 0 PWL(0 {vfall1} 437.5u {vfall1} 437.51u {vforce} 687.5u {vforce} 687.51u {vrise1}
++ 937.5u {vrise1} 937.51u {vfall2} 1187.5u {vfall2} 1187.51u {vforce} 1437.5u {vforce} 1437.51u {vrise2}
++ 1687.5u {vrise2} 1687.51u {vfall0} 1937.5u {vfall0} 1937.51u {vforce} 2187.5u {vforce} 2187.51u {vrise0}
++ 2437.5u {vrise0} 2437.51u {vfall3} 2687.5u {vfall3} 2687.51u {vforce} 2937.5u {vforce} 2937.51u {vrise3})
+BINP inp_src 0 v={vcm_in}+v(vin)/2
+BINN inn_src 0 v={vcm_in}-v(vin)/2
 RINP inp_src inp 10k
 RINN inn_src inn 10k
 CINP inp 0 1p
@@ -39,7 +64,7 @@ CINN inn 0 1p
 
 * devices under test
 XCLOCK vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
-XCOMP vdd 0 inp inn p2 p2eb q qb set comparator
+XCOMP vdd 0 inp inn p2 p2eb q qb set d0 d1 tapp tapn comparator
 
 * loads: switch gates and wiring on each phase
 CP1 p1 0 150f
@@ -58,93 +83,160 @@ CDN dn 0 30f
 CQ q 0 10f
 XBIT clk q 0 0 vdd vdd bit sky130_fd_sc_hd__dfxtp_1
 
-* options
-* The default reltol of 1e-3 leaves about 1 mV of error on the comparator's nodes, more than the
-* search's resolution of 0.2 mV, so the bench needs 1e-5.
-.option method=gear reltol=1e-5
+* dither taps
+* The divider comes last, so that the clock generator and the comparator's input and latch devices
+* keep the mismatch draws that they had in this bench before the dither.
+XVCM vdd 0 vrefp vrefn vcm_out en tapp tapn vcm
 
-.save v(clk) v(p2) v(q) v(qb)
+* options
+* With the default reltol of 1e-3 the decisions near the threshold come out wrong. At 1e-4 the
+* thresholds agree with a run at 1e-5 within 0.2 mV, the search's resolution, at half its cost.
+.option method=gear reltol=1e-4
+
+.save v(clk) v(p2) v(q) v(qb) v(tapp) v(tapn)
 
 .control
 set num_threads=1
-let value = supply/2
-set half = $&value
-set span = 0.05
-set steps = 9
+let half = supply/2
+let period = 250u
 
-* search the threshold after a 1 and after a 0 together
-set fall_low = -$span
-set fall_high = $span
-set rise_low = -$span
-set rise_high = $span
+* slots of the searched decisions, in the order of codes 0 to 3
+let fall_at = vector(4)
+let fall_at[0] = 1750u
+let fall_at[1] = 250u
+let fall_at[2] = 1000u
+let fall_at[3] = 2500u
+let rise_at = fall_at + 2*period
+
+* search windows around -3, -1, +1 and +3 units of 9 mV
+* Each window holds its level for a unit from 6.2 to 11.8 mV with 4.5 mV of offset, and 7 steps
+* resolve 0.2 mV in it, where 9 steps over +-50 mV did. A threshold that ends at an edge of its
+* window is reported as an error in place of the figures.
+let level = vector(4)*2 - 3
+let window_low = level*9m - 12.8m
+let window_high = level*9m + 12.8m
+set steps = 7
+
+* search the eight thresholds together, after a 1 and after a 0 for each code
+let fall_low = window_low
+let fall_high = window_high
+let rise_low = window_low
+let rise_high = window_high
+let settle = 0
 repeat $steps
-  let value = ($fall_low + $fall_high)/2
-  set fall = $&value
-  let value = ($rise_low + $rise_high)/2
-  set rise = $&value
-  alterparam vfall=$fall
-  alterparam vrise=$rise
+  let fall = (fall_low + fall_high)/2
+  let rise = (rise_low + rise_high)/2
+  foreach code 0 1 2 3
+    let value = fall[$code]
+    alterparam vfall$code=$&value
+    let value = rise[$code]
+    alterparam vrise$code=$&value
+  end
   reset
-  tran 10u 755u
-  meas tran q_fall find v(q) at=252u > /dev/null
-  meas tran q_rise find v(q) at=752u > /dev/null
-  if q_fall gt $half
-    set fall_high = $fall
-  else
-    set fall_low = $fall
+  tran 10u 3005u
+
+  * record each decision and narrow its interval
+  foreach code 0 1 2 3
+    let at = fall_at[$code] + 2u
+    meas tran q_fall find v(q) at=$&at > /dev/null
+    let at = rise_at[$code] + 2u
+    meas tran q_rise find v(q) at=$&at > /dev/null
+    if q_fall gt half
+      let fall_high[$code] = fall[$code]
+    else
+      let fall_low[$code] = fall[$code]
+    end
+    if q_rise gt half
+      let rise_high[$code] = rise[$code]
+    else
+      let rise_low[$code] = rise[$code]
+    end
+    let value = fall[$code]*1e3
+    let decision = q_fall gt half
+    echo "code $code after a 1: $&value mV gives $&decision"
+    let value = rise[$code]*1e3
+    let decision = q_rise gt half
+    echo "code $code after a 0: $&value mV gives $&decision"
   end
-  if q_rise gt $half
-    set rise_high = $rise
-  else
-    set rise_low = $rise
+
+  * compare each tap 12.5 us into every phase, where a 40 kHz clock ends it, with its level at the
+  * end of the 4 kHz P1
+  let k = 1
+  while k < 12
+    let late = k*period + period - 1u
+    foreach tap tapp tapn
+      meas tran v_late find v($tap) at=$&late > /dev/null
+      foreach phase 0 1
+        let early = k*period + $phase*period/2 + 12.5u
+        meas tran v_early find v($tap) at=$&early > /dev/null
+        let error = abs(v_early - v_late)
+        let settle = settle + (error - settle)*(error gt settle)
+      end
+    end
+    let k = k + 1
   end
-  let value = $fall*1e3
-  let decision = q_fall gt $half
-  echo "after a 1: $&value mV gives $&decision"
-  let value = $rise*1e3
-  let decision = q_rise gt $half
-  echo "after a 0: $&value mV gives $&decision"
   destroy all
 end
-let value = ($fall_low + $fall_high + $rise_low + $rise_high)/4
-set offset = $&value
-let value = ($rise_low + $rise_high - $fall_low - $fall_high)/2
-set hysteresis = $&value
 
-* decide 1 mV beyond the offset, against the opposite decision before it
-let value = $offset - 1m
-alterparam vfall=$&value
-let value = $offset + 1m
-alterparam vrise=$&value
+* thresholds, the mean of after a 1 and after a 0 for each code
+let threshold = (fall_low + fall_high + rise_low + rise_high)/4
+let offset = mean(threshold)
+let hysteresis = mean(rise_low + rise_high - fall_low - fall_high)/2
+let unit = mean(level*threshold)/mean(level*level)
+let outside = (fall_low eq window_low) + (fall_high eq window_high) + (rise_low eq window_low) + (rise_high eq window_high)
+let outside = mean(outside)
+
+* decide 1 mV beyond the threshold of code 1, against the opposite decision before it
+* Code 1 comes first, so the run stops after its decisions.
+let value = threshold[1] - 1m
+alterparam vfall1=$&value
+let value = threshold[1] + 1m
+alterparam vrise1=$&value
 reset
 tran 10u 755u
-meas tran q_fall find v(q) at=252u > /dev/null
-meas tran q_rise find v(q) at=752u > /dev/null
-let errors = (q_fall gt $half) + (q_rise le $half)
+let at = fall_at[1] + 2u
+meas tran q_fall find v(q) at=$&at > /dev/null
+let at = rise_at[1] + 2u
+meas tran q_rise find v(q) at=$&at > /dev/null
+let errors = (q_fall gt half) + (q_rise le half)
 let slowest = 0
-if q_fall le $half
-  meas tran t_fall trig v(p2) val=$half rise=1 td=249u targ v(q) val=$half fall=1 td=249u > /dev/null
+if q_fall le half
+  let from = fall_at[1] - 1u
+  meas tran t_fall trig v(p2) val=$&half rise=1 td=$&from targ v(q) val=$&half fall=1 td=$&from > /dev/null
   let value = t_fall*1e9
-  echo "after a 1, 1 mV below the offset: 0 in $&value ns"
+  echo "code 1 after a 1, 1 mV below its threshold: 0 in $&value ns"
   let slowest = t_fall
 end
-if q_rise gt $half
-  meas tran t_rise trig v(p2) val=$half rise=1 td=749u targ v(q) val=$half rise=1 td=749u > /dev/null
+if q_rise gt half
+  let from = rise_at[1] - 1u
+  meas tran t_rise trig v(p2) val=$&half rise=1 td=$&from targ v(q) val=$&half rise=1 td=$&from > /dev/null
   let value = t_rise*1e9
-  echo "after a 0, 1 mV above the offset: 1 in $&value ns"
+  echo "code 1 after a 0, 1 mV above its threshold: 1 in $&value ns"
   let slowest = slowest + (t_rise - slowest)*(t_rise gt slowest)
 end
 
 * report
-let value = $offset*1e3
-echo "offset_mv = $&value"
-let value = $hysteresis*1e3
-echo "hysteresis_mv = $&value"
-echo "overdrive_errors = $&errors"
-if errors = 0
-  let value = slowest*1e9
-  echo "overdrive_decision_ns = $&value"
+if outside = 0
+  let value = offset*1e3
+  echo "offset_mv = $&value"
+  let value = hysteresis*1e3
+  echo "hysteresis_mv = $&value"
+  foreach code 0 1 2 3
+    let value = threshold[$code]*1e3
+    echo "threshold_code{$code}_mv = $&value"
+  end
+  let value = unit*1e3
+  echo "dither_unit_mv = $&value"
+  echo "overdrive_errors = $&errors"
+  if errors = 0
+    let value = slowest*1e9
+    echo "overdrive_decision_ns = $&value"
+  end
+else
+  echo "error: a threshold lies at an edge of its search window"
 end
+let value = settle*1e3
+echo "tap_settle_mv = $&value"
 .endc
 
 .end

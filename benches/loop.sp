@@ -29,8 +29,8 @@ RRN VREFN_SRC VREFN 1k
 RIP INP_SRC INP 10k
 RIN INN_SRC INN 10k
 XBIAS VDD VSS VDD IB1 IB2 bias
-XVCM VDD VSS VREFP VREFN VCM VDD vcm
-XCMP VDD VSS X2P X2N VSS VDD BIT BITB HOLD comparator
+XVCM VDD VSS VREFP VREFN VCM VDD TAPP TAPN vcm
+XCMP VDD VSS X2P X2N VSS VDD BIT BITB HOLD VSS VSS TAPP TAPN comparator
 XWIRES VSS VCM sum1p sum1n sum2p sum2n x1p x1n X2P X2N top1p top1n top2p top2n in1p in1n fb1p fb1n in2p in2n dacp dacn cmc1 cmc2 resonator_wires
 
 * integrator I1

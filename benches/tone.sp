@@ -54,7 +54,7 @@ XBITFF clk bit vss vss vload vload bit_q sky130_fd_sc_hd__dfxtp_1
 XREADYFF clk ready vss vss vload vload ready_q sky130_fd_sc_hd__dfxtp_1
 CVCM vcm vss 1p
 
-.save v(clk) v(bit) v(xdut.dp) v(ready)
+.save v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 
 * KLU runs the whole circuit about three times faster than the default solver. With trapezoidal
 * steps the DAC level missed the previous decision in 6 of 300 cycles at ss and ff, and with Gear
@@ -71,11 +71,11 @@ set num_threads=1
 set xtrtol=7
 run
 rusage totiter traniter tranpoints accept rejected trantime
-linearize v(clk) v(bit) v(xdut.dp) v(ready)
+linearize v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tone.dat v(clk) v(bit) v(xdut.dp) v(ready)
+wrdata tone.dat v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 print tone_hz
 print tone_vpk
 print vref

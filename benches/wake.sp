@@ -47,14 +47,14 @@ RINN inn_src inn 10k
 
 * bias, common mode and clocks
 XBIAS vdd vss en ib1 ib2 bias
-XVCM vdd vss vrefp vrefn vcm en vcm
+XVCM vdd vss vrefp vrefn vcm en tapp tapn vcm
 XCLK vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 
 * device under test
 XRES vdd vss inp inn vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn hold ib1 ib2 x2p x2n resonator
 
-* loads, the comparator with its latch forced and the VCM pin's driver
-XCMP vdd vss x2p x2n p2 p2eb bit bitb hold comparator
+* loads, the comparator with its latch forced and its dither bits low, and the VCM pin's driver
+XCMP vdd vss x2p x2n p2 p2eb bit bitb hold vss vss tapp tapn comparator
 CVCM vcm vss 1p
 
 .save v(xres.x1p) v(xres.x1n) v(x2p) v(x2n) v(vcm)

@@ -1,6 +1,6 @@
 * StrongARM comparator with SR latch
 
-.subckt comparator VDD VSS INP INN CLK CLKEB Q QB SET
+.subckt comparator VDD VSS INP INN CLK CLKEB Q QB SET D0 D1 TAPP TAPN
 
 * Every pmos is 0.25 um long or more. At 0.15 um a pfet_01v8 leaks about 0.1 uA per um at ff, 105 C.
 
@@ -44,6 +44,34 @@ XL L SN SETB LB VDD VSS comparator_aoi21
 * Q and QB come from their own inverters, so their loads never reach the SR latch nodes.
 XQ Q LB VDD VSS comparator_driver
 XQB QB L VDD VSS comparator_driver
+
+* dither pairs
+* Each bit has a raising pair, with TAPP on the DN side, and a lowering pair with the taps swapped.
+* The enabled pair shifts the threshold by about its W/L against the input pair's times the 0.3 V
+* between the taps, and it shares TAIL with the input pair so that the ratio holds at the corners.
+* The gates are wired to the decoupled taps and the pairs are enabled at their sources, because
+* gates swapped between the taps by transmission gates lagged them during the decision, which made
+* the levels uneven and almost flat at ss. A mismatch between the two pairs of a bit moves the offset.
+XR0P DP TAPN raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt and long like the input pair, 4.2 um2 for matching
+XR0N DN TAPP raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL0P DP TAPP lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL0N DN TAPN lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XR1P1 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XR1P2 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XR1N1 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XR1N2 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL1P1 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL1P2 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL1N1 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+XL1N2 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+
+* dither pair enables
+XD0B D0B D0 VDD VSS comparator_inv
+XD1B D1B D1 VDD VSS comparator_inv
+XER0 raise0 D0 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XEL0 lower0 D0B TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XER0
+XER1 raise1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice XER0 for twice the pair
+XEL1 lower1 D1B TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XER1
 .ends comparator
 
 .subckt comparator_driver Y A VDD VSS

@@ -5,14 +5,14 @@
 * The logic takes its clock from a buffer, so that the kit flip-flops see an edge set by their own
 * buffer and not by whatever drives the pin.
 XCLKIN VDD VSS CLK clock clkin
-XSEQ VDD VSS clock PD bias_en hold READY sequencer
+XSEQ VDD VSS clock PD bias_en hold READY dither0 dither1 sequencer
 XCLK VDD VSS clock bias_en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
 XBIAS VDD VSS bias_en ib1 ib2 bias
-XVCM VDD VSS VREFP VREFN VCM bias_en vcm
+XVCM VDD VSS VREFP VREFN VCM bias_en tapp tapn vcm
 
 * loop
 XRES VDD VSS INP INN VREFP VREFN VCM p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn hold ib1 ib2 x2p x2n resonator
-XCMP VDD VSS x2p x2n p2 p2eb BIT bitb hold comparator
+XCMP VDD VSS x2p x2n p2 p2eb BIT bitb hold dither0 dither1 tapp tapn comparator
 XDAC VDD VSS BIT bitb p1 dp dn daclatch
 
 * estimated wire loads
@@ -31,4 +31,6 @@ Cw_hold hold VSS 20f
 Cw_ib1 ib1 VSS 10f
 Cw_ib2 ib2 VSS 10f
 Cw_bit BIT VSS 10f
+Cw_dither0 dither0 VSS 10f
+Cw_dither1 dither1 VSS 10f
 .ends marten

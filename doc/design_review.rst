@@ -115,20 +115,18 @@ it. Cases 15 to 17 come from the second review.
        gives 53.8 dB, while over ten tones from 991 to 1009 Hz and four
        start phases it falls to 51.7 dB (999 and 1001 Hz).
      - serious
-     - The model bench will take snr_db as the lowest SNR over that grid.
-       A uniform dither of 0.03 VREF peak at the quantiser input lifts the
-       lowest value to 53.3 dB, where 0.1 VREF costs 1.4 dB. The dither
-       and the grid come with the model and stay on the pending list.
-     - runs/ideal_grid.md; model bench (pending)
+     - The model bench takes snr_db as the lowest SNR over that grid, at
+       each corner with the mismatch draw. The dither at the quantiser
+       (cases 18 and 19) lifts it.
+     - runs/ideal_grid.md, runs/dither_grid.md; model bench (row snr, run C6)
    * - 16
      - Wiring in the drawn core can change a charge-transfer ratio by 1%
        and move the notch by 6 Hz, while the model still sees the
        schematic's capacitors and no row locates the notch.
      - serious
-     - The model will take the transfer ratios of Cs1, Cfb and Cs2 from
-       settled steps on the extracted core. Not built yet, so it is on the
-       pending list.
-     - model bench on the extracted core (pending)
+     - The model takes the transfer ratios of Cs1, Cfb and Cs2 from
+       settled steps on the extracted core (case 30).
+     - model bench on the extracted core (run C6)
    * - 17
      - The common-mode loop's load changes severalfold between P1, P2 and
        HOLD, and one phase can be short of margin while another passes.
@@ -136,6 +134,33 @@ it. Cases 15 to 17 come from the second review.
      - cmfb_pm_deg is printed for each OTA in each of P1, P2 and HOLD,
        with the CMFB capacitors and loads as in that phase.
      - loop bench (row cmfb_phase_margin)
+   * - 18
+     - Nothing checked the dither in the circuit. A sequence that stopped
+       at READY, or a dither pair with both gates on one tap, would pass
+       the tone rows and the model's own SNR, while the chip ran
+       undithered. The dither's size is a ratio of transconductances
+       times a tap difference, which a first sizing can miss by a factor
+       of two.
+     - serious
+     - The model bench measures the comparator's threshold for every
+       dither code at its corner, and the model uses those levels. A
+       project row (dither_size) holds the largest level to the window
+       that the grid chose. The tone run saves both dither bits and a
+       row (tone_dither) compares them with the model's generator in
+       every cycle.
+     - model bench (row dither_size), tone bench (row tone_dither), run C6
+   * - 19
+     - The budget assumed a continuous uniform dither, which a few
+       switched pairs can't make, and the lowest SNR moves by about
+       0.5 dB with the seed.
+     - serious
+     - The level count and size were chosen on the model's grid with the
+       chip's own sequence and three noise seeds: four levels up to 0.03
+       to 0.036 VREF give 52.2 to 52.8 dB for an ideal loop with kT/C at
+       105 C, against 51.2 to 51.7 dB with none. Two and eight levels
+       give about the same. The margin at the worst corner is in the
+       README (row snr).
+     - runs/dither_grid.md; model bench (row snr, run C6)
    * - 20
      - The simulation plan charged 8 CPU-minutes a tone run, while run C1
        measured 22 to 27 and another machine of the same kind over 60, so
@@ -145,6 +170,16 @@ it. Cases 15 to 17 come from the second review.
        with the extracted core was timed before the rest was built on
        it. CI prints the sum of the CPU time of every run.
      - runs T0 to T2 (runs/tone_cost.md); CPU time at the end of CI (run C3)
+   * - 21
+     - Charge-transfer ratios read from an integrator's output alone
+       carry its finite gain already, and a model that adds the gain
+       again doubles the gain's notch shift.
+     - minor
+     - The ratios come from the change of voltage across each
+       integrating capacitor (output minus summing node), with the
+       sampling capacitors' share of the summing node taken out, and the
+       model adds the gain once when it closes each transfer.
+     - tests/test_blocks.py, tests/test_model.py
    * - 22
      - Cs1 is one unit a side, so Cs1P and Cs1N can't share the centroid
        of the I1 array.

@@ -151,6 +151,24 @@ Comparator offset of 12 mV sigma
    ten samples at tt, schematic, run C3), and a project row holds both
    within 4.5 mV.
 
+Dither levels uneven with switched gates
+   The first dither circuit had one pair a bit on DP and DN, and
+   transmission gates of 0.42 um lvt devices swapped its two gates
+   between TAPP and TAPN. The comparator bench gave thresholds of -18.3,
+   -3.8, +3.8 and +18.3 mV for codes 0 to 3 at tt, so the heavy bit
+   weighed 1.5 units in place of 2, and -3.9, -0.3, +0.2 and +3.9 mV at
+   ss. When P2 rises and the tail falls, the pairs draw their gate
+   charge through the switches, and the gates lagged the taps through
+   the 1 to 2 ns of the decision, the heavy bit's by 48 mV against 20 mV
+   at tt because its switches carry two units. With ideal switches the
+   same pairs gave even levels, and switches of 2 and 4 um still gave
+   1.7 units for the heavy bit at ss (design runs of a reduced deck with
+   four comparators). Each bit now has two pairs whose gates are wired
+   to the decoupled taps, one enabled through a series nfet in its source
+   while the bit is high and the other while it is low. The levels are
+   -28.2, -9.7, +9.6 and +28.2 mV at tt (signoff sim comparator,
+   2026-12-20).
+
 Bias and sequencer
 ------------------
 
@@ -311,3 +329,27 @@ Doubled rail vias
    Two rows sharing a rail each dropped a via2 to the supply line 0.32 um
    from the other, which broke the via2 and met2 spacing. Each shared rail
    is now tied once.
+
+Model
+-----
+
+Model bench over ten minutes at one corner
+   The first model bench took 2.5 minutes for each charge-transfer run
+   and 4.8 minutes for each comparator search, twice over for the two
+   clocks. Both decks ran at reltol 1e-5 through the clock generator,
+   whose RC delays and the comparator's regeneration take hundreds of
+   time points at each edge. The transfer deck now runs at the default
+   tolerance, which moves c by 8e-6, and the comparator deck searches
+   every code after a 1 and one code after a 0 (seven decisions a step,
+   eight steps) at reltol 1e-4, where the default tolerance gives wrong
+   decisions. Phases from bench sources would have cost a third as much
+   but moved b by 2e-4 and the dither levels by 6%, so both decks keep
+   the clock generator (runs M1 to M9, runs/model_cost.md).
+
+OTA gain bench at reltol 1e-5
+   The ota bench resolved the summing nodes with reltol 1e-5, which took
+   290 to 476 s of wall time a run at the crossed corners (four runs at a
+   time, runs/crossed_corners.md), and CI runs it six times. At the
+   default tolerance
+   both gains agree within 0.01 dB (runs M1 to M3, runs/model_cost.md),
+   so it runs there.

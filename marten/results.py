@@ -63,24 +63,48 @@ def limit_text(entry):
     return f">= {entry['min']:g}" if "min" in entry else f"<= {entry['max']:g}"
 
 
-def source_text(entry, extracted):
-    """Whether a row's figures come from the extracted layout or the schematic, by the bench that makes them."""
-    return "extracted layout" if entry["figure"].split(".")[0] in extracted else "schematic"
+def source_text(entry, extracted, modelled=(), sources=None):
+    """Whether a row's figures come from the model, the extracted layout or the schematic, by the bench that makes them."""
+    if sources and entry["name"] in sources:
+        return sources[entry["name"]]
+    bench = entry["figure"].split(".")[0]
+    if bench in modelled:
+        return "model"
+    return "extracted layout" if bench in extracted else "schematic"
 
 
-def table(rows, values, run, corners=CORNERS, extracted=()):
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Source | Run |", "|---" * (len(corners) + 5) + "|"]
+def table(rows, values, run, corners=CORNERS, extracted=(), modelled=(), sources=None, form="markdown"):
+    header = ["Row", "Limit", "Unit", *corners, "Source", "Run"]
+    body = []
     for name, entry in rows.items():
         cells = []
         for corner in corners:
             found = values.get((name, corner))
             cells.append(f"{worst(found, entry.get('min'), entry.get('max')):.4g}" if found else "")
         measured = any(cells)
-        source = source_text(entry, extracted) if measured else "not built"
+        source = source_text(entry, extracted, modelled, sources) if measured else "not built"
         stretch = " (stretch)" if entry.get("stretch") else ""
-        lines.append(f"| {name}{stretch} | {limit_text(entry)} | {entry.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {source} | {run if measured else ''} |")
+        body.append([f"{name}{stretch}", limit_text(entry), entry.get("unit", ""), *cells, source, run if measured else ""])
+    if form == "rst":
+        lines = [".. list-table::", "   :header-rows: 1", ""]
+        for row in [header, *body]:
+            lines.append(f"   * - {row[0]}")
+            lines.extend(f"     - {cell}".rstrip() for cell in row[1:])
+        return "\n".join(lines)
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|"]
+    lines.extend("| " + " | ".join(row) + " |" for row in body)
     return "\n".join(lines)
+
+
+def parse_sources(pairs):
+    """{row: source text} from ROW=TEXT arguments."""
+    sources = {}
+    for pair in pairs:
+        name, equals, text = pair.partition("=")
+        if not equals or not name or not text:
+            raise ResultsError(f"a source must read ROW=TEXT, not {pair!r}")
+        sources[name] = text
+    return sources
 
 
 def main(argv=None):
@@ -92,6 +116,9 @@ def main(argv=None):
     parser.add_argument("--measured", action="store_true", help="leave out rows with no figure")
     parser.add_argument("--rows", nargs="+", help="only these rows")
     parser.add_argument("--extracted", nargs="+", default=[], help="the benches that simulate the extracted layout")
+    parser.add_argument("--model", nargs="+", default=[], help="the benches whose figures come from the model")
+    parser.add_argument("--source", nargs="+", default=[], metavar="ROW=TEXT", help="the source of one row, in place of its bench's")
+    parser.add_argument("--rst", action="store_true", help="write a reStructuredText list-table")
     arguments = parser.parse_args(argv)
     try:
         values = {}
@@ -104,7 +131,11 @@ def main(argv=None):
             rows = {name: rows[name] for name in arguments.rows}
         if arguments.measured:
             rows = {name: entry for name, entry in rows.items() if any(key[0] == name for key in values)}
-        print(table(rows, values, arguments.run, arguments.corners, arguments.extracted))
+        sources = parse_sources(arguments.source)
+        if unknown := sorted(set(sources) - set(rows)):
+            raise ResultsError(f"no rows named {', '.join(unknown)}")
+        print(table(rows, values, arguments.run, arguments.corners, arguments.extracted, arguments.model, sources,
+                    "rst" if arguments.rst else "markdown"))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,13 @@
 """Tone bench figures"""
 
+import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from . import dither, model
 from .measure import MeasurementError, amplitude_error_db, dac_mismatches, read_run, sample, tone_amplitude
 
 SETTLING_CYCLES = 32
@@ -46,7 +49,7 @@ def figures(folder):
     """amp_error_db and the counts behind it, from one run of the tone bench."""
     parameters = read_parameters(folder / "run.log")
     waves = read_waveforms(folder / "tone.dat")
-    for name in ("clk", "bit", "dp", "ready"):
+    for name in ("clk", "bit", "dp", "ready", "dither0", "dither1"):
         if name not in waves:
             raise MeasurementError(f"tone.dat lacks {name}")
     times, threshold = waves["time"], parameters["supply_v"] / 2
@@ -69,14 +72,42 @@ def figures(folder):
     dac = sample(times, waves["dp"], starts + 0.75 * period, threshold)
     misses = dac_mismatches(bits, dac)
 
+    # read the dither code of each decision and compare it with the generator
+    middle = starts + 0.75 * period
+    codes = (sample(times, waves["dither0"], middle, threshold) > 0) + 2 * (sample(times, waves["dither1"], middle, threshold) > 0)
+    expected_codes = dither.codes(len(codes), first_edge=SETTLING_CYCLES)
+    wrong_codes = np.nonzero(codes != expected_codes)[0]
+
     amplitude, _ = tone_amplitude(bits, 1 / period, parameters["tone_hz"])
     expected = 2 * parameters["tone_vpk"] / parameters["vref"]
+
+    # the input as Cs1 took it at the end of each P1, in units of VREF
+    sampled = 2 * parameters["tone_vpk"] / parameters["vref"] * np.sin(2 * np.pi * parameters["tone_hz"] * (starts + period / 2))
     return {
         "cycles": len(bits),
         "dac_mismatches": len(misses),
         "first_mismatch": misses[0] if misses else -1,
+        "dither_mismatches": len(wrong_codes),
+        "first_dither_mismatch": int(wrong_codes[0]) if len(wrong_codes) else -1,
         "tone_amplitude": amplitude,
         "amp_error_db": amplitude_error_db(amplitude, expected),
+        "bits": bits,
+        "codes": expected_codes,
+        "input": sampled,
+        "clock_hz": 1 / period,
+        "tone_hz": parameters["tone_hz"],
+    }
+
+
+def replay(found, parameters):
+    """The model on the same cycles: its amplitude, its difference from the run's and the bits that agree."""
+    y, _ = model.run(parameters, found["input"], found["codes"], noise=True)
+    bits = y[0]
+    amplitude, _ = tone_amplitude(bits, found["clock_hz"], found["tone_hz"])
+    return {
+        "model_amplitude": amplitude,
+        "model_difference_db": amplitude_error_db(amplitude, found["tone_amplitude"]),
+        "model_equal_bits": int(np.sum(bits == found["bits"])),
     }
 
 
@@ -87,7 +118,19 @@ def main(argv=None):
     if found["dac_mismatches"]:
         print(f"tone: the DAC bit differs from the previous decision in {found['dac_mismatches']} cycles, first in cycle {found['first_mismatch']}", file=sys.stderr)
         return 1
-    for name in ("cycles", "dac_mismatches", "tone_amplitude", "amp_error_db"):
+    if found["dither_mismatches"]:
+        print(f"tone: the dither code differs from the generator's in {found['dither_mismatches']} cycles, first in cycle {found['first_dither_mismatch']}", file=sys.stderr)
+
+    # replay the cycles in the model with this corner's block runs
+    from .modelbench import corner_parameters
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        parameters, _ = corner_parameters(folder / "model", round(found["clock_hz"]))
+        found.update(replay(found, parameters))
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"tone: {error}", file=sys.stderr)
+        return 1
+    for name in ("cycles", "dac_mismatches", "dither_mismatches", "tone_amplitude", "amp_error_db", "model_amplitude", "model_difference_db", "model_equal_bits"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 

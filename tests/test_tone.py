@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from marten import tone
+from marten import dither, model, modelbench, tone
 from marten.measure import MeasurementError
 
 PERIOD = 250e-6
@@ -25,7 +25,10 @@ def ideal_bits(count, amplitude, hz):
     return bits
 
 
-def write_run(folder, bits, dac_late=True, columns=("clk", "bit", "xdut.dp", "ready"), tone_vpk=0.225):
+COLUMNS = ("clk", "bit", "xdut.dp", "ready", "xdut.dither0", "xdut.dither1")
+
+
+def write_run(folder, bits, dac_late=True, columns=COLUMNS, tone_vpk=0.225, wrong_code=None):
     """A run folder as the tone deck leaves it, with the decisions given."""
     first_edge = RELEASE + PERIOD / 4
     times = np.arange(0, first_edge + (len(bits) + 33) * PERIOD, 1e-6)
@@ -40,7 +43,16 @@ def write_run(folder, bits, dac_late=True, columns=("clk", "bit", "xdut.dp", "re
         bit[times >= decided] = VDD * (value > 0)
         dac[times >= decided + (PERIOD / 2 if dac_late else 0)] = VDD * (value > 0)
     ready = np.where(times >= start + 1e-6, VDD, 0.0)
-    waves = {"clk": clock, "bit": bit, "xdut.dp": dac, "ready": ready}
+
+    # step the dither code just after each rising edge, counted from the release
+    edges = len(bits) + 33
+    codes = dither.codes(edges)
+    if wrong_code is not None:
+        codes[wrong_code] ^= 1
+    edge_index = np.floor((times - first_edge - 1e-6) / PERIOD).astype(int)
+    code = np.where(edge_index >= 0, codes[np.clip(edge_index, 0, edges - 1)], dither.SEED & 3)
+    waves = {"clk": clock, "bit": bit, "xdut.dp": dac, "ready": ready,
+             "xdut.dither0": VDD * (code & 1), "xdut.dither1": VDD * (code >> 1)}
     with open(folder / "tone.dat", "w") as stream:
         stream.write(" time " + " ".join(f"v({name})" for name in columns) + "\n")
         np.savetxt(stream, np.column_stack([times] + [waves[name] for name in columns]))
@@ -68,7 +80,7 @@ def test_dac_using_present_decision_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(tmp_path):
-    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3), columns=("clk", "bit", "ready"))
+    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3), columns=("clk", "bit", "ready", "xdut.dither0", "xdut.dither1"))
     with pytest.raises(MeasurementError, match="lacks dp"):
         tone.figures(tmp_path)
 
@@ -91,8 +103,48 @@ def test_short_run_fails(tmp_path):
         tone.figures(tmp_path)
 
 
-def test_figures_are_printed(tmp_path, capsys):
-    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3))
+def ideal_parameters(folder, clock_hz):
+    record = {
+        "corner": "ideal", "clock_hz": float(clock_hz), "temperature_c": 27.0, "vref": 0.9,
+        "a": 0.25, "b": 1.0, "c": 2.0, "offset1": 0.0, "offset2": 0.0, "droop1": 0.0, "droop2": 0.0,
+        "gain1": [1e-12, 0.0], "gain2": [1e-12, 0.0], "thresholds": [[0.0, 0.0]] * 4,
+        "unit_capacitance_f": 1e-6, "ota_noise1": 0.0, "ota_noise2": 0.0,
+    }
+    return model.Parameters.from_record(record), None
+
+
+def model_bits(count, amplitude, hz):
+    """Decisions of the model from the 32nd edge, with the input taken at the end of each P1 as the run has it."""
+    start = RELEASE + PERIOD / 4 + 31 * PERIOD
+    u = amplitude * np.sin(2 * np.pi * hz * (start + (np.arange(count) + 0.5) * PERIOD))
+    parameters, _ = ideal_parameters(None, 1 / PERIOD)
+    y, _ = model.run(parameters, u, dither.codes(count, first_edge=32), noise=False)
+    return list(y[0])
+
+
+def test_figures_are_printed(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(modelbench, "corner_parameters", ideal_parameters)
+    write_run(tmp_path, model_bits(224, 0.5, 1005.3))
     assert tone.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "amp_error_db = " in printed and "dac_mismatches = 0" in printed
+    assert "dither_mismatches = 0" in printed
+
+    # the ideal model replays the decisions, apart from a few after the clock edges' 0.5 us of
+    # interpolation moved the sampled input
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["model_difference_db"]) < 0.1
+    assert int(figures["model_equal_bits"]) > 200
+
+
+def test_dither_codes_are_checked(tmp_path):
+    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3), wrong_code=40)
+    found = tone.figures(tmp_path)
+    assert found["dither_mismatches"] == 1
+    assert found["first_dither_mismatch"] == 40 - 31
+
+
+def test_missing_dither_column_fails(tmp_path):
+    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3), columns=COLUMNS[:-1])
+    with pytest.raises(MeasurementError, match="lacks dither1"):
+        tone.figures(tmp_path)

@@ -132,16 +132,21 @@ Release PD away from a CLK edge so that the count is exactly 32.
 ## Use
 
 You need the machine's tools on PATH: `signoff`, `ngspice`, `yosys`,
-`iverilog`, `magic`, `netgen`, `klayout` and `make`, with the SKY130 kit
-under `$PDK_ROOT`. The Makefile sets up the Python packages, synthesises
+`iverilog` (version 13, for the testbench's assignment patterns),
+`openroad`, `magic`, `netgen`, `klayout` and `make`, with the SKY130 kit
+under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The Makefile sets up the Python packages, synthesises
 the sequencer, compiles its logic for Icarus, draws the resonator core
 and runs:
 
 ```
-make tone     # converts the test tone at typical and prints amp_error_db
-make test     # the unit tests, then signoff run on signoff/resonator.toml and signoff/marten.toml
-make layout   # writes build/layout/resonator.gds from layout/resonator.tcl
-make crossed  # every block's shortest benches at the crossed corners, outside CI
+make tone         # converts the test tone at typical and prints amp_error_db
+make test         # the unit tests, then signoff run on signoff/resonator.toml and signoff/marten.toml
+make layout       # writes build/layout/resonator.gds from layout/resonator.tcl
+make logic        # the sequencer's testbench and reset test in Icarus
+make flow         # places and routes the sequencer through the stock OpenROAD flow
+make dither-grid  # the model's SNR over the tone grid for dither level counts and sizes (runs/dither_grid.md)
+make crossed      # every block's shortest benches at the crossed corners, outside CI
+```
 ```
 
 `signoff` is the project's sign-off tool, and the project needs it. Its
