@@ -8,14 +8,10 @@ Comparator offset, dither levels and decision time
 .param tclk=250u
 .param vcm_in=0.8
 .param vforce=-0.2 $ far beyond any threshold, forces a 0
-.param vfall0=0 $ differential input of the decision after a 1, dither code 0
-.param vfall1=0
+.param vfall1=0 $ differential input of the decision after a 1, dither code 1
 .param vfall2=0
-.param vfall3=0
-.param vrise0=0 $ differential input of the decision after a 0, dither code 0
-.param vrise1=0
+.param vrise1=0 $ differential input of the decision after a 0, dither code 1
 .param vrise2=0
-.param vrise3=0
 .csparam supply={vdd}
 
 * supplies and reference
@@ -34,27 +30,23 @@ VEN en_src 0 PWL(0 0 50u 0 50.01u {vdd})
 REN en_src en 1k
 
 * decisions
-* Each dither code takes three decisions from 250 us on: one after a 1, one forced to 0, and one
-* after that 0, with SET in the following P1 so that the next code starts after a 1. The codes run
-* in the order 1, 2, 0, 3, so that the overdrive run can stop after code 1 and both bits change
-* together at one edge.
+* Codes 1 and 2 each take three decisions from 250 us on: one after a 1, one forced to 0, and one
+* after that 0, with SET in the following P1 so that code 2 starts after a 1. Both bits change
+* together at one edge, and the overdrive run stops after code 1.
 
 * set for the first decision, then in the P1 after each decision after a 0
-VSET set_src 0 PWL(0 {vdd} 190u {vdd} 190.01u 0 900u 0 900.01u {vdd} 925u {vdd} 925.01u 0
-+ 1650u 0 1650.01u {vdd} 1675u {vdd} 1675.01u 0 2400u 0 2400.01u {vdd} 2425u {vdd} 2425.01u 0)
+VSET set_src 0 PWL(0 {vdd} 190u {vdd} 190.01u 0 900u 0 900.01u {vdd} 925u {vdd} 925.01u 0)
 RSET set_src set 1k
 
 * dither bits, changing just after the rising CLK edge before each code's first decision
-VD0 d0_src 0 PWL(0 {vdd} 875.005u {vdd} 875.006u 0 2375.005u 0 2375.006u {vdd})
-VD1 d1_src 0 PWL(0 0 875.005u 0 875.006u {vdd} 1625.005u {vdd} 1625.006u 0 2375.005u 0 2375.006u {vdd})
+VD0 d0_src 0 PWL(0 {vdd} 875.005u {vdd} 875.006u 0)
+VD1 d1_src 0 PWL(0 0 875.005u 0 875.006u {vdd})
 RD0 d0_src d0 1k
 RD1 d1_src d1 1k
 
 * comparator input, each step in the middle of the P1 before its decision
 VIN vin 0 PWL(0 {vfall1} 437.5u {vfall1} 437.51u {vforce} 687.5u {vforce} 687.51u {vrise1}
-+ 937.5u {vrise1} 937.51u {vfall2} 1187.5u {vfall2} 1187.51u {vforce} 1437.5u {vforce} 1437.51u {vrise2}
-+ 1687.5u {vrise2} 1687.51u {vfall0} 1937.5u {vfall0} 1937.51u {vforce} 2187.5u {vforce} 2187.51u {vrise0}
-+ 2437.5u {vrise0} 2437.51u {vfall3} 2687.5u {vfall3} 2687.51u {vforce} 2937.5u {vforce} 2937.51u {vrise3})
++ 937.5u {vrise1} 937.51u {vfall2} 1187.5u {vfall2} 1187.51u {vforce} 1437.5u {vforce} 1437.51u {vrise2})
 BINP inp_src 0 v={vcm_in}+v(vin)/2
 BINN inn_src 0 v={vcm_in}-v(vin)/2
 RINP inp_src inp 10k
@@ -100,12 +92,10 @@ set num_threads=1
 let half = supply/2
 let period = 250u
 
-* slots of the searched decisions, in the order of codes 0 to 3
+* slots of the searched decisions, indexed by code
 let fall_at = vector(4)
-let fall_at[0] = 1750u
 let fall_at[1] = 250u
 let fall_at[2] = 1000u
-let fall_at[3] = 2500u
 let rise_at = fall_at + 2*period
 
 * search windows around -3, -1, +1 and +3 units of 9 mV
@@ -117,7 +107,10 @@ let window_low = level*9m - 12.8m
 let window_high = level*9m + 12.8m
 set steps = 7
 
-* search the eight thresholds together, after a 1 and after a 0 for each code
+* search codes 1 and 2 together, after a 1 and after a 0
+* Code 1 enables bit 0's raising pair and bit 1's lowering pair, code 2 the other two, so their mean
+* threshold holds every dither pair once and equals the mean over all four codes as long as the
+* pairs' shifts add. The model bench measures all four codes' levels.
 let fall_low = window_low
 let fall_high = window_high
 let rise_low = window_low
@@ -126,17 +119,17 @@ let settle = 0
 repeat $steps
   let fall = (fall_low + fall_high)/2
   let rise = (rise_low + rise_high)/2
-  foreach code 0 1 2 3
+  foreach code 1 2
     let value = fall[$code]
     alterparam vfall$code=$&value
     let value = rise[$code]
     alterparam vrise$code=$&value
   end
   reset
-  tran 10u 3005u
+  tran 10u 1505u
 
   * record each decision and narrow its interval
-  foreach code 0 1 2 3
+  foreach code 1 2
     let at = fall_at[$code] + 2u
     meas tran q_fall find v(q) at=$&at > /dev/null
     let at = rise_at[$code] + 2u
@@ -162,7 +155,7 @@ repeat $steps
   * compare each tap 12.5 us into every phase, where a 40 kHz clock ends it, with its level at the
   * end of the 4 kHz P1
   let k = 1
-  while k < 12
+  while k < 6
     let late = k*period + period - 1u
     foreach tap tapp tapn
       meas tran v_late find v($tap) at=$&late > /dev/null
@@ -180,11 +173,11 @@ end
 
 * thresholds, the mean of after a 1 and after a 0 for each code
 let threshold = (fall_low + fall_high + rise_low + rise_high)/4
-let offset = mean(threshold)
-let hysteresis = mean(rise_low + rise_high - fall_low - fall_high)/2
-let unit = mean(level*threshold)/mean(level*level)
+let offset = (threshold[1] + threshold[2])/2
+let hysteresis = (rise_low[1] + rise_high[1] - fall_low[1] - fall_high[1] + rise_low[2] + rise_high[2] - fall_low[2] - fall_high[2])/4
+let unit = (threshold[2] - threshold[1])/2
 let outside = (fall_low eq window_low) + (fall_high eq window_high) + (rise_low eq window_low) + (rise_high eq window_high)
-let outside = mean(outside)
+let outside = outside[1] + outside[2]
 
 * decide 1 mV beyond the threshold of code 1, against the opposite decision before it
 * Code 1 comes first, so the run stops after its decisions.
@@ -221,7 +214,7 @@ if outside = 0
   echo "offset_mv = $&value"
   let value = hysteresis*1e3
   echo "hysteresis_mv = $&value"
-  foreach code 0 1 2 3
+  foreach code 1 2
     let value = threshold[$code]*1e3
     echo "threshold_code{$code}_mv = $&value"
   end

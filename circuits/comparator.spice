@@ -26,7 +26,9 @@ XRON OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd
 
 * gated buffers
 * Equal loads on OUTP and OUTN in either latch state avoid a decision that favours the last one.
-* A low threshold keeps the buffers quiet while both outputs dip together.
+* A low threshold keeps the buffers quiet while both outputs dip together. It lies below the 0.68 V
+* at which both outputs rested when the StrongARM stayed balanced in a tone run, so an unresolved
+* decision leaves the SR latch as it was rather than driving both of its inputs at once.
 * CLKEB (P2EB) closes the buffers before CLK falls, because the precharge can pull the high output
 * down through the regenerative pair into the discharged drain node and reset the SR latch.
 XBUFP SP OUTP CLKEB VDD VSS comparator_gate
@@ -81,10 +83,10 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 p
 
 * Y = not (A or B)
 .subckt comparator_gate Y A B VDD VSS
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ strong n for a threshold near 0.7 V
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong n for a threshold near 0.5 V
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPB M B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XPA Y A M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, weak pull-up keeps the threshold low
+XPA Y A M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, weak pull-up keeps the threshold below the outputs' balance point
 .ends comparator_gate
 
 .subckt comparator_inv Y A VDD VSS

@@ -98,3 +98,77 @@ clocks, the bias and the divider, and READY falls at once.
    * - input
      - up to 10 kOhm a side, -6 dBFS (0.45 V peak differential) for the
        figures below
+
+Performance
+-----------
+
+The table gives every row of the specification and the project's own,
+with the worst figure of each row's runs at each corner (over
+temperatures, mismatch samples, clock rates, both integrators and every
+phase). Source says whether a figure comes from the model, from the
+extracted layout of the resonator core with the other blocks as
+schematics, or from schematics alone. Model figures take their parameters
+from block simulations on the extracted core at the same corner. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
+capacitors) and ff (1.98 V, 105 C, low resistors and capacitors).
+
+@TABLE@
+
+Resolution
+~~~~~~~~~~
+
+The SNR in the 20 Hz band around f0 at -6 dBFS depends on the tone's
+frequency and its phase against the clock, because a second-order 1-bit
+loop is tonal. The figure is therefore the lowest over ten tones from 991
+to 1009 Hz and four start phases, 65,536 cycles each, with a fixed-seed
+draw of the capacitor mismatch from the kit's MIM matching. The dither
+lifts the lowest point by about 1 dB. Figure 2 shows the lowest over the
+phases at each tone, at each corner, and at typical without the dither.
+
+@NOISE@
+
+.. figure:: spectrum.png
+
+   Figure 1. Spectrum of the model's bitstream at typical, 1005 Hz at
+   -6 dBFS, 65,536 cycles, 4-term Blackman-Harris window. The notch sits
+   at 1 kHz, inside the 990 to 1010 Hz band.
+
+.. figure:: snr_grid.png
+
+   Figure 2. Lowest SNR over four start phases at each tone of the grid,
+   from the model with each corner's block simulations and the mismatch
+   draw, and at typical with the dither's levels set to their mean.
+
+Area
+----
+
+The drawn core (both OTAs with their CMFB, the sampling and reset
+switches, and the capacitor arrays with dummies) is 371.0 x 325.6 um,
+120,798 um2, DRC clean in Magic and KLayout and LVS matched. The other
+blocks (comparator, DAC latch, clock generator, bias, VCM divider and
+sequencer) are not drawn yet, so the macro has no drawn area. Their
+capacitors alone take about 2,100 um2 of MIM cells (six 17.56 x 16.1 um
+units in the VCM block and the clock generator's four delay capacitors),
+and the sequencer, placed and routed by the stock flow, takes @FLOWAREA@.
+The macro will therefore be somewhat larger than 125,000 um2, a figure
+that is not signed off.
+
+.. figure:: layout.png
+
+   Figure 3. The resonator core, drawn in Magic from the kit's device
+   generators.
+
+Limits of this datasheet
+------------------------
+
+- The OTA noise is an estimate from .noise at the OTAs' operating point,
+  not a periodic noise analysis, which ngspice does not have.
+- Noise in the transistor runs is absent: ngspice's devices are silent in
+  a transient, so the tone rows carry no circuit noise. The model adds
+  kT/C and the OTA noise estimate.
+- The fast-clock figures (40 kHz, f0 = 10 kHz) are stretch rows: they are
+  reported and gate nothing.
+- Crossed corners (one process corner with the other's supply and
+  temperature) are run outside CI with ``make crossed``. At two of them
+  the largest dither level is 0.026 VREF, just below the window of the
+  dither_size row, which is judged at the three corners above.

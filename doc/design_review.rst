@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice by reading it against the specification and
+The plan was reviewed three times by reading it against the specification and
 the locked rows, and each finding below was fixed in the design or is
 still listed in ``signoff/pending``. The table keeps the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers
-it. Cases 15 to 17 come from the second review.
+it. Cases 15 to 17 come from the second review, 18 to 23 from the review
+of the dither, model and layout changes, and 24 to 30 from the work that
+followed.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +248,26 @@ it. Cases 15 to 17 come from the second review.
        signoff/pending (tone_cpu_time).
      - runs T1 and T2 (runs/tone_cost.md), tone CPU times in the README
        (run C3)
+   * - 29
+     - The ideal loop misses 52 dB at its worst tone and phase in the
+       band (51.2 to 51.7 dB with the kT/C noise of the drawn capacitors
+       at 105 C), so the SNR row needs the dither, and its margin must be
+       shown at the worst corner with the mismatch draw.
+     - serious
+     - A four-level dither at the quantiser, sized on the grid (cases 18
+       and 19). The model bench prints the lowest SNR over the grid at
+       each corner with the fixed-seed mismatch draw, and the README
+       gives the worst.
+     - runs/dither_grid.md; model bench (row snr, run C6)
+   * - 30
+     - A parasitic across Cs2 or Cfb in the drawn core moves the notch
+       while every tone row still passes, since 224 recorded cycles
+       resolve the tone and not the noise floor. With Cfb drawn at seven
+       units the notch moved 80 Hz and the tone's amplitude error was
+       0.014 dB.
+     - serious
+     - The model takes the charge-transfer ratios measured on the
+       extracted core, and the planted fault (Cfb with seven units in
+       schematic and layout, DRC and LVS clean) is caught by the snr row.
+     - run F1 (runs/notch_fault.md); planted fault in every CI run (C6)
+

@@ -330,6 +330,31 @@ Doubled rail vias
    from the other, which broke the via2 and met2 spacing. Each shared rail
    is now tied once.
 
+DAC level against the decision before it in two mismatch samples
+   In CI run C6 two of the three mismatch samples of the tone run at tt
+   failed the DAC check (3 and 2 cycles). In one of them the StrongARM
+   had rested with both outputs at 0.68 V for the whole P2, where the
+   simulator's large steps hide the regeneration, as in "Comparator stuck
+   at ss in simulation" above. Both output gates passed that level in
+   part, so the SR latch's two inputs were on together and both its
+   outputs low, and the latch fell into the other state when P2EB closed
+   the gates at the next rising edge. The gates now have a threshold of
+   0.46 to 0.55 V over tt, ss and ff (a 4 um pull-down and a 4 um long
+   pull-up, by a DC sweep of the gate alone), below the 0.68 V balance
+   point of that run, so an unresolved decision leaves the latch as it
+   was. A rerun of that sample's first 37 cycles decided
+   every cycle, and the clocks bench meets its rows at tt, ss and ff
+   (decision time 15.4 ns at ss, against 8.0 before).
+
+Comparator bench at 5 minutes a run
+   With the dither, the comparator bench searched all four codes after a
+   1 and after a 0 (13 decisions a step) at reltol 1e-5, 290 s a run and
+   27 CPU-minutes over its ten samples in run C6. It now searches codes 1
+   and 2, which together enable each dither pair once, so their mean
+   threshold is the mean over all four codes while the pairs' shifts add,
+   at reltol 1e-4 (110 s a run at tt). The model bench measures all four
+   levels.
+
 Model
 -----
 
@@ -341,8 +366,8 @@ Model bench over ten minutes at one corner
    time points at each edge. The transfer deck now runs at the default
    tolerance, which moves c by 8e-6, and the comparator deck searches
    every code after a 1 and one code after a 0 (seven decisions a step,
-   eight steps) at reltol 1e-4, where the default tolerance gives wrong
-   decisions. Phases from bench sources would have cost a third as much
+   six steps in a window of +-16 mV around each code's level) at reltol
+   1e-4, where the default tolerance gives wrong decisions. Phases from bench sources would have cost a third as much
    but moved b by 2e-4 and the dither levels by 6%, so both decks keep
    the clock generator (runs M1 to M9, runs/model_cost.md).
 
@@ -350,6 +375,5 @@ OTA gain bench at reltol 1e-5
    The ota bench resolved the summing nodes with reltol 1e-5, which took
    290 to 476 s of wall time a run at the crossed corners (four runs at a
    time, runs/crossed_corners.md), and CI runs it six times. At the
-   default tolerance
-   both gains agree within 0.01 dB (runs M1 to M3, runs/model_cost.md),
-   so it runs there.
+   default tolerance both gains agree within 0.01 dB (runs M1 to M3,
+   runs/model_cost.md), so it runs there.

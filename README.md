@@ -198,10 +198,36 @@ resistance (`switch_resistance`), the clock generator's gap and early
 phases, the comparator's decision time and errors, and the idle clock in
 power-down (`clocks` bench), the common mode at READY over three
 fixed-seed mismatch samples at each corner (`ready_common_mode_mismatch`,
-`wake` bench), and the comparator's offset and its decision 1 mV beyond
-it over ten mismatch samples at tt (`comparator` bench). `signoff/resonator.toml` signs
+`wake` bench), the comparator's offset and its decision 1 mV beyond
+it over ten mismatch samples at tt (`comparator` bench), the size of the
+dither (`dither_size`, model bench) and the dither code of every cycle
+of the tone run (`tone_dither`). `signoff/resonator.toml` signs
 off the drawn core alone, with ota_gain on its extraction and the
 planted layout fault.
+
+The model ([doc/design.rst](doc/design.rst), Model) predicts resolution.
+The model bench (`python3 -m marten.modelbench`) simulates, at its
+corner, the charge transfers of the extracted core, the comparator's
+threshold for every dither code and each OTA's noise, at 4 and at 40 kHz,
+and runs the model over ten tones from 991 to 1009 Hz and four start
+phases, 65,536 cycles each, with a fixed-seed draw of the capacitor
+mismatch. `snr` is the lowest SNR in 990 to 1010 Hz over that grid. The
+OTA noise in the model is an estimate from .noise, because ngspice has no
+periodic noise analysis. The tone bench runs the same block simulations
+at its own corner and mismatch sample, replays its recorded cycles in
+the model with the same input and dither codes (`model_agreement`), and
+compares the dither code of every cycle with the model's generator
+(`tone_dither`).
+
+The sequencer has its own testbench and reset test in Icarus (`logic`
+bench, `tests/logic`) and goes through the stock OpenROAD flow on
+sky130hd (`flow` bench, `flow/sequencer` and `scripts/flow.py`), timed at
+the slow and fast libraries with a 5% derate and CLK at 40 kHz. Planted
+faults, each a patch that signoff applies to a copy, are in
+`tests/faults`: a bias kick on the wrong node (`bias_startup`), a missing
+via stack on I1's summing node (LVS of the resonator), Cfb drawn with
+seven units in schematic and layout (`snr`), and a wrong feedback tap of
+the dither register (`logic_bench`).
 
 Every block's shortest benches also ran at the crossings of the
 specification's ranges (slow and fast transistors at the opposite

@@ -32,3 +32,8 @@ clock generator's own edges set the switches' charge, so the deck keeps the gene
 At the default tolerance the decisions near the threshold come out wrong. Bench sources shift
 the levels by 6%, so the deck keeps the clock generator, and seven decisions a step (every code
 after a 1, code 3 after a 0 for the hysteresis) at reltol 1e-4 is what it runs.
+
+The deck that CI runs searches each of the five thresholds in a window of +-16 mV around its
+code's level for a 9 mV unit, in six steps (0.5 mV), which took 48 to 62 s a run at tt in a
+`signoff sim` model run before commit cc9a05d. The whole model bench, both clocks, took 3.8
+minutes at tt in that run.
