@@ -4,7 +4,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 PYTHON_EXE ?= python3
 
-.PHONY: setup netlist layout tone flow test pytest signoff grid dither-grid crossed clean
+.PHONY: setup netlist layout tone flow test pytest signoff grid dither-grid plots crossed clean
 
 all: netlist layout
 
@@ -90,6 +90,11 @@ grid: setup
 .PHONY: logic
 logic:
 	bash tests/logic/run.sh
+
+# draw the datasheet's model curves from a sign-off run's model parameters
+PARAMETERS = $(foreach corner,tt ss ff,build/signoff/marten/spec/model/$(corner)/parameters_4k.json)
+plots: setup
+	$(PYTHON) scripts/datasheet_plots.py $(PARAMETERS) --run "$(RUN)" --out doc
 
 # choose the dither's level count and size on the model's tone grid
 dither-grid: setup

@@ -112,7 +112,269 @@ from block simulations on the extracted core at the same corner. The
 corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 capacitors) and ff (1.98 V, 105 C, low resistors and capacitors).
 
-@TABLE@
+Every figure comes from run C7, the CI run (``bash .ci/run``) on a clean
+clone of commit aafe4d5 on 2026-12-20. The table was generated from its
+values.csv files by ``python3 -m marten.results`` with ``--rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - tone_typical
+     - <= 0.3
+     - dB
+     - 0.07461
+     -
+     -
+     - extracted layout
+     - C7
+   * - tone_corners
+     - <= 0.3
+     - dB
+     - 0.04043
+     - 0.04533
+     - 0.01366
+     - extracted layout
+     - C7
+   * - model_agreement
+     - <= 0.5
+     - dB
+     - 0.03973
+     - 0.04463
+     - 0.01296
+     - model against extracted layout
+     - C7
+   * - snr
+     - >= 52
+     - dB
+     - 52.57
+     - 52.96
+     - 52.94
+     - model
+     - C7
+   * - snr_fast_clock (stretch)
+     - >= 52
+     - dB
+     - 72.93
+     - 73.28
+     - 72.49
+     - model
+     - C7
+   * - supply_current_fast_clock (stretch)
+     - <= 20
+     - uA
+     - 11.62
+     -
+     -
+     - extracted layout
+     - C7
+   * - ota_gain
+     - >= 62
+     - dB
+     - 74.94
+     - 72.81
+     - 76.38
+     - extracted layout
+     - C7
+   * - signal_phase_margin
+     - >= 55
+     - deg
+     - 71.1
+     - 74.87
+     - 69.25
+     - schematic
+     - C7
+   * - cmfb_phase_margin
+     - >= 55
+     - deg
+     - 75.12
+     - 73.85
+     - 75.72
+     - schematic
+     - C7
+   * - supply_current
+     - <= 20
+     - uA
+     - 11.37
+     -
+     -
+     - extracted layout
+     - C7
+   * - powerdown_current
+     - <= 1
+     - uA
+     - 0.02791
+     - 0.01827
+     - 0.0847
+     - extracted layout
+     - C7
+   * - ready_common_mode
+     - <= 20
+     - mV
+     - 1.686
+     - 1.288
+     - 8.132
+     - extracted layout
+     - C7
+   * - ready_delay
+     - = 32
+     - cycles
+     - 32
+     - 32
+     - 32
+     - extracted layout
+     - C7
+   * - bias_startup
+     - <= 250
+     - us
+     - 1.744
+     - 2.089
+     - 1.445
+     - schematic
+     - C7
+   * - logic_bench
+     - <= 0
+     - count
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - C7
+   * - logic_reset
+     - <= 0
+     - count
+     - 0
+     -
+     -
+     - RTL and synthesised netlist in Icarus
+     - C7
+   * - flow_setup_slack
+     - >= 0
+     - ns
+     - 8.432
+     -
+     -
+     - routed sequencer
+     - C7
+   * - flow_hold_slack
+     - >= 0
+     - ns
+     - 0.1629
+     -
+     -
+     - routed sequencer
+     - C7
+   * - flow_violations
+     - <= 0
+     - count
+     - 0
+     -
+     -
+     - routed sequencer
+     - C7
+   * - ready_common_mode_mismatch
+     - <= 20
+     - mV
+     - 6.205
+     - 4.063
+     - 12.89
+     - extracted layout
+     - C7
+   * - dither_size
+     - 0.027 to 0.04
+     - VREF
+     - 0.03205
+     - 0.028
+     - 0.03485
+     - comparator schematic, model bench
+     - C7
+   * - tone_dither
+     - <= 0
+     - count
+     - 0
+     - 0
+     - 0
+     - extracted layout
+     - C7
+   * - switch_resistance
+     - <= 200
+     - kOhm
+     - 10.67
+     - 47.21
+     - 6.097
+     - schematic
+     - C7
+   * - clock_gap
+     - >= 20
+     - ns
+     - 48.93
+     - 68.63
+     - 39.92
+     - schematic
+     - C7
+   * - clock_early
+     - >= 1
+     - ns
+     - 3.449
+     - 5.929
+     - 2.471
+     - schematic
+     - C7
+   * - comparator_decision
+     - <= 50
+     - ns
+     - 9.811
+     - 15.35
+     - 7.315
+     - schematic
+     - C7
+   * - clock_errors
+     - <= 0
+     - count
+     - 0
+     - 0
+     - 0
+     - schematic
+     - C7
+   * - clock_enable_idle
+     - <= 0
+     - count
+     - 0
+     - 0
+     - 0
+     - schematic
+     - C7
+   * - comparator_offset
+     - -4.5 to 4.5
+     - mV
+     - -3.935
+     -
+     -
+     - schematic
+     - C7
+   * - comparator_overdrive
+     - <= 0
+     - count
+     - 0
+     -
+     -
+     - schematic
+     - C7
+   * - comparator_overdrive_decision
+     - <= 50
+     - ns
+     - 10.2
+     -
+     -
+     - schematic
+     - C7
 
 Resolution
 ~~~~~~~~~~
@@ -121,11 +383,83 @@ The SNR in the 20 Hz band around f0 at -6 dBFS depends on the tone's
 frequency and its phase against the clock, because a second-order 1-bit
 loop is tonal. The figure is therefore the lowest over ten tones from 991
 to 1009 Hz and four start phases, 65,536 cycles each, with a fixed-seed
-draw of the capacitor mismatch from the kit's MIM matching. The dither
-lifts the lowest point by about 1 dB. Figure 2 shows the lowest over the
+draw of the capacitor mismatch from the kit's MIM matching. At typical
+the dither lifts the lowest point from 51.0 to 52.6 dB. Figure 2 shows the lowest over the
 phases at each tone, at each corner, and at typical without the dither.
 
-@NOISE@
+.. list-table:: Model parameters and noise (model bench, run C7)
+   :header-rows: 1
+
+   * - Quantity
+     - Unit
+     - tt
+     - ss
+     - ff
+   * - OTA of I1, input noise density at 1 kHz (estimate from .noise)
+     - nV/rtHz
+     - 184
+     - 181
+     - 191
+   * - OTA of I2, input noise density at 1 kHz (estimate from .noise)
+     - nV/rtHz
+     - 201
+     - 195
+     - 210
+   * - OTA of I1, rms at its summing node a transfer (estimate from .noise)
+     - uV
+     - 51
+     - 41
+     - 63
+   * - OTA of I2, rms at its summing node a transfer (estimate from .noise)
+     - uV
+     - 49
+     - 39
+     - 60
+   * - kT/C across Ci1 a transfer, both halves
+     - uV
+     - 137
+     - 120
+     - 153
+   * - kT/C across Ci2 a transfer, both halves
+     - uV
+     - 129
+     - 113
+     - 145
+   * - OTA gain at the centre of the swing, I1
+     - dB
+     - 76.8
+     - 74.6
+     - 78.4
+   * - OTA gain at the centre of the swing, I2
+     - dB
+     - 75.0
+     - 72.8
+     - 76.4
+   * - charge-transfer ratio c = Cfb/Ci1, extracted core
+     - 
+     - 1.99981
+     - 1.99995
+     - 1.99983
+   * - charge-transfer ratio b = Cs2/Ci2, extracted core
+     - 
+     - 0.99970
+     - 0.99982
+     - 0.99974
+   * - notch from fs/4, with the mismatch draw
+     - Hz
+     - -0.17
+     - -0.05
+     - -0.14
+   * - largest dither level
+     - VREF
+     - 0.0321
+     - 0.0280
+     - 0.0348
+   * - mean SNR over the tone grid
+     - dB
+     - 54.08
+     - 54.42
+     - 53.87
 
 .. figure:: spectrum.png
 
@@ -138,6 +472,8 @@ phases at each tone, at each corner, and at typical without the dither.
    Figure 2. Lowest SNR over four start phases at each tone of the grid,
    from the model with each corner's block simulations and the mismatch
    draw, and at typical with the dither's levels set to their mean.
+   Figures 1 and 2 were made by ``scripts/datasheet_plots.py`` (``make
+   plots``) from the parameter records of run C7's model bench.
 
 Area
 ----
@@ -149,9 +485,10 @@ blocks (comparator, DAC latch, clock generator, bias, VCM divider and
 sequencer) are not drawn yet, so the macro has no drawn area. Their
 capacitors alone take about 2,100 um2 of MIM cells (six 17.56 x 16.1 um
 units in the VCM block and the clock generator's four delay capacitors),
-and the sequencer, placed and routed by the stock flow, takes @FLOWAREA@.
-The macro will therefore be somewhat larger than 125,000 um2, a figure
-that is not signed off.
+and the sequencer, placed and routed by the stock flow, takes a die of
+3,877 um2 at 30% utilisation (flow bench, run C7). The macro will
+therefore be somewhat larger than 127,000 um2, a figure that is not
+signed off.
 
 .. figure:: layout.png
 

@@ -154,6 +154,11 @@ after a 1, and the unit is their least-squares fit to -3, -1, +1 and +3.
 The unit varies by a factor of 1.23 from ss to ff, and 9.4 mV at tt keeps
 the largest level between 0.027 and 0.040 VREF, the window of the
 dither_size row, at all three corners (0.0277 VREF at ss, 0.0341 at ff).
+These design runs searched all four codes and came before the output
+gates' threshold was lowered (doc/failures.rst). The comparator bench
+that CI runs searches codes 1 and 2 only, so its unit is half their
+difference, and in run C7 the model bench measured the largest level as
+0.0320, 0.0280 and 0.0348 VREF at tt, ss and ff (README).
 
 A mismatch between the raising and the lowering pair of a bit moves the
 mean of the levels, which is the offset that the loop sees. Over the ten

@@ -120,7 +120,7 @@ followed.
      - The model bench takes snr_db as the lowest SNR over that grid, at
        each corner with the mismatch draw. The dither at the quantiser
        (cases 18 and 19) lifts it.
-     - runs/ideal_grid.md, runs/dither_grid.md; model bench (row snr, run C6)
+     - runs/ideal_grid.md, runs/dither_grid.md; model bench (row snr, run C7)
    * - 16
      - Wiring in the drawn core can change a charge-transfer ratio by 1%
        and move the notch by 6 Hz, while the model still sees the
@@ -128,7 +128,7 @@ followed.
      - serious
      - The model takes the transfer ratios of Cs1, Cfb and Cs2 from
        settled steps on the extracted core (case 30).
-     - model bench on the extracted core (run C6)
+     - model bench on the extracted core (run C7)
    * - 17
      - The common-mode loop's load changes severalfold between P1, P2 and
        HOLD, and one phase can be short of margin while another passes.
@@ -150,7 +150,7 @@ followed.
        that the grid chose. The tone run saves both dither bits and a
        row (tone_dither) compares them with the model's generator in
        every cycle.
-     - model bench (row dither_size), tone bench (row tone_dither), run C6
+     - model bench (row dither_size), tone bench (row tone_dither), run C7
    * - 19
      - The budget assumed a continuous uniform dither, which a few
        switched pairs can't make, and the lowest SNR moves by about
@@ -162,7 +162,7 @@ followed.
        105 C, against 51.2 to 51.7 dB with none. Two and eight levels
        give about the same. The margin at the worst corner is in the
        README (row snr).
-     - runs/dither_grid.md; model bench (row snr, run C6)
+     - runs/dither_grid.md; model bench (row snr, run C7)
    * - 20
      - The simulation plan charged 8 CPU-minutes a tone run, while run C1
        measured 22 to 27 and another machine of the same kind over 60, so
@@ -258,7 +258,7 @@ followed.
        and 19). The model bench prints the lowest SNR over the grid at
        each corner with the fixed-seed mismatch draw, and the README
        gives the worst.
-     - runs/dither_grid.md; model bench (row snr, run C6)
+     - runs/dither_grid.md; model bench (row snr, run C7)
    * - 30
      - A parasitic across Cs2 or Cfb in the drawn core moves the notch
        while every tone row still passes, since 224 recorded cycles
@@ -269,5 +269,5 @@ followed.
      - The model takes the charge-transfer ratios measured on the
        extracted core, and the planted fault (Cfb with seven units in
        schematic and layout, DRC and LVS clean) is caught by the snr row.
-     - run F1 (runs/notch_fault.md); planted fault in every CI run (C6)
+     - run F1 (runs/notch_fault.md); planted fault in every CI run (caught in run C7)
 

@@ -5,7 +5,9 @@ Each entry says what was seen, why, and what changed. Entries stay after
 the fix.
 
 A figure from a numbered run names it: CI runs C1 to C3 (C2 in
-runs/tone_cost.md, C1 and C3 in the README),
+runs/tone_cost.md, C1 and C3 in earlier versions of the README), C6 (a clean-clone CI run of
+commit cc9a05d that failed tone_typical, below) and C7 (the README),
+runs M1 to M9 (runs/model_cost.md), F1 (runs/notch_fault.md),
 runs T0 to T3 (runs/tone_cost.md) and X1 to X3
 (runs/crossed_corners.md). The other figures were made by the short
 design runs that found and mended each failure, one bench at a time with
@@ -343,8 +345,9 @@ DAC level against the decision before it in two mismatch samples
    pull-up, by a DC sweep of the gate alone), below the 0.68 V balance
    point of that run, so an unresolved decision leaves the latch as it
    was. A rerun of that sample's first 37 cycles decided
-   every cycle, and the clocks bench meets its rows at tt, ss and ff
-   (decision time 15.4 ns at ss, against 8.0 before).
+   every cycle, the clocks bench meets its rows at tt, ss and ff
+   (decision time 15.4 ns at ss, against 8.0 before), and every tone run
+   of run C7 passed the check.
 
 Comparator bench at 5 minutes a run
    With the dither, the comparator bench searched all four codes after a
@@ -352,8 +355,8 @@ Comparator bench at 5 minutes a run
    27 CPU-minutes over its ten samples in run C6. It now searches codes 1
    and 2, which together enable each dither pair once, so their mean
    threshold is the mean over all four codes while the pairs' shifts add,
-   at reltol 1e-4 (110 s a run at tt). The model bench measures all four
-   levels.
+   at reltol 1e-4, 14 CPU-minutes over the ten samples in run C7. The
+   model bench measures all four levels.
 
 Model
 -----
