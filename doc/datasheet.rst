@@ -445,7 +445,7 @@ phases at each tone, at each corner, and at typical without the dither.
      - 0.99970
      - 0.99982
      - 0.99974
-   * - notch from fs/4, with the mismatch draw
+   * - notch from fs/4 set by b c alone, with the mismatch draw
      - Hz
      - -0.17
      - -0.05

@@ -158,7 +158,7 @@ followed.
      - serious
      - The level count and size were chosen on the model's grid with the
        chip's own sequence and three noise seeds: four levels up to 0.03
-       to 0.036 VREF give 52.2 to 52.8 dB for an ideal loop with kT/C at
+       to 0.036 VREF give 52.5 to 52.8 dB for an ideal loop with kT/C at
        105 C, against 51.2 to 51.7 dB with none. Two and eight levels
        give about the same. The margin at the worst corner is in the
        README (row snr).

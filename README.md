@@ -62,7 +62,9 @@ extraction at the same corner, and its OTA noise is an estimate from
 temperatures, mismatch samples, clock rates, both integrators or OTAs
 and every clock phase. Every open item is listed in `signoff/pending`.
 The rows after flow_violations are the project's own. The resonator core
-is 120,798 um2 (371.0 x 325.6 um).
+is 120,798 um2 (371.0 x 325.6 um). Run C8, the same CI on a clean clone of commit aa8da04
+(documents and a make target changed after C7), also ended in SIGNOFF
+PASS for both configurations, in 26.5 minutes and 154.4 CPU-minutes.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|---|
