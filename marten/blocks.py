@@ -8,9 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .gain import falling_edges
-from .measure import MeasurementError
-from .tone import read_parameters, read_waveforms
+from .measure import MeasurementError, falling_edges, read_parameters, read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"

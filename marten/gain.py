@@ -5,8 +5,7 @@ import sys
 
 import numpy as np
 
-from .measure import MeasurementError, read_run
-from .tone import read_parameters, read_waveforms
+from .measure import MeasurementError, falling_edges, read_parameters, read_run, read_waveforms
 
 # integrator, its integrating phase, output and summing nodes, swing per side in V
 INTEGRATORS = (
@@ -16,12 +15,6 @@ INTEGRATORS = (
 SETTLE_BEFORE_S = 200e-9
 MIN_STATES = 3
 MIN_COVER = 0.6
-
-
-def falling_edges(times, wave, threshold):
-    below = wave < threshold
-    falls = np.nonzero(~below[:-1] & below[1:])[0]
-    return np.array([np.interp(threshold, wave[k:k + 2][::-1], times[k:k + 2][::-1]) for k in falls])
 
 
 def settled_states(times, phase, outputs, sums, threshold):

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -115,6 +116,42 @@ def snr_db(bits, clock_hz, tone_hz, band_hz):
     if noise <= 0:
         raise MeasurementError("no noise in the band")
     return 10 * math.log10(signal / noise)
+
+
+def read_parameters(log, wanted):
+    """The bench's parameters as its .control section printed them."""
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1].lower() in wanted:
+            found[match[1].lower()] = float(match[2])
+    if missing := [name for name in wanted if name not in found]:
+        raise MeasurementError(f"{log} does not print {', '.join(missing)}")
+    return found
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with one time scale and vector names."""
+    with open(path) as stream:
+        names = stream.readline().split()
+        data = np.loadtxt(stream, ndmin=2)
+    if not names or names[0] != "time" or data.shape[1] != len(names):
+        raise MeasurementError(f"{path} has no header of time and vector names matching its columns")
+    # name v(xdut.dp) as dp
+    short = [re.sub(r"^v\((?:\w+\.)*(\w+)\)$", r"\1", name.lower()) for name in names]
+    return dict(zip(short, data.T))
+
+
+def rising_edges(times, clock, threshold):
+    above = clock > threshold
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    return np.array([np.interp(threshold, clock[k:k + 2], times[k:k + 2]) for k in rises])
+
+
+def falling_edges(times, wave, threshold):
+    below = wave < threshold
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    return np.array([np.interp(threshold, wave[k:k + 2][::-1], times[k:k + 2][::-1]) for k in falls])
 
 
 def read_run(name, description, figures, argv=None):

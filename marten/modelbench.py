@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, model
-from .measure import MeasurementError
-from .tone import read_parameters, read_waveforms
+from .measure import MeasurementError, read_parameters, read_waveforms
 
 CLOCKS_HZ = (4000.0, 40000.0)
 FEEDBACK = (4 / 13, 1 / 2)      # Ci / (Ci + sampling capacitors) of I1 and I2

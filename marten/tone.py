@@ -1,53 +1,23 @@
 """Tone bench figures"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import dither, model
-from .measure import MeasurementError, amplitude_error_db, dac_mismatches, read_run, sample, tone_amplitude
+from .measure import (MeasurementError, amplitude_error_db, dac_mismatches, read_parameters, read_run, read_waveforms,
+                      rising_edges, sample, tone_amplitude)
 
 SETTLING_CYCLES = 32
 RECORD_CYCLES = 256
 WANTED = ("tone_hz", "tone_vpk", "vref", "pd_release_s", "supply_v")
 
 
-def read_parameters(log, wanted=WANTED):
-    """The bench's parameters as its .control section printed them."""
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match[1].lower() in wanted:
-            found[match[1].lower()] = float(match[2])
-    if missing := [name for name in wanted if name not in found]:
-        raise MeasurementError(f"{log} does not print {', '.join(missing)}")
-    return found
-
-
-def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with one time scale and vector names."""
-    with open(path) as stream:
-        names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if not names or names[0] != "time" or data.shape[1] != len(names):
-        raise MeasurementError(f"{path} has no header of time and vector names matching its columns")
-    # name v(xdut.dp) as dp
-    short = [re.sub(r"^v\((?:\w+\.)*(\w+)\)$", r"\1", name.lower()) for name in names]
-    return dict(zip(short, data.T))
-
-
-def rising_edges(times, clock, threshold):
-    above = clock > threshold
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    return np.array([np.interp(threshold, clock[k:k + 2], times[k:k + 2]) for k in rises])
-
-
 def figures(folder):
     """amp_error_db and the counts behind it, from one run of the tone bench."""
-    parameters = read_parameters(folder / "run.log")
+    parameters = read_parameters(folder / "run.log", WANTED)
     waves = read_waveforms(folder / "tone.dat")
     for name in ("clk", "bit", "dp", "ready", "dither0", "dither1"):
         if name not in waves:
