@@ -40,7 +40,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
     jobs = [(bits, peak, seed) for bits in arguments.bits for peak in arguments.peaks for seed in arguments.seeds]
-    print(f"dithergrid: {len(jobs)} grids of 40 records on {arguments.jobs} processes", file=sys.stderr)
+    records = len(model.grid_tones(1000.0, 4000.0)) * len(model.GRID_PHASES)
+    print(f"dithergrid: {len(jobs)} grids of {records} records on {arguments.jobs} processes", file=sys.stderr)
     with ProcessPoolExecutor(arguments.jobs) as pool:
         results = dict(zip(jobs, pool.map(lowest_and_mean, jobs)))
 

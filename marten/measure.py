@@ -86,12 +86,52 @@ def blackman_harris(length):
     return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
 
+MAIN_LOBE_BINS = 4          # half-width of the Blackman-Harris main lobe
+LINE_PROMINENCE = 10        # a line stands this far above the median of the bins around its edge
+EDGE_TOLERANCE_BINS = 0.5   # a line whose centre lies this close to an edge lies on it, and counts
+
+
+def band_power(spectrum, frequency, low, high):
+    """Power of a windowed one-sided spectrum in low..high, edges included.
+
+    A line within a main lobe of an edge spreads over both sides of it, so the bins alone would
+    count it partly, by an amount that moves with the record length. Each such line is counted
+    whole on the side where its centre lies, found by Gaussian interpolation of its peak.
+    """
+    spectrum, frequency = np.asarray(spectrum, dtype=float), np.asarray(frequency, dtype=float)
+    step = frequency[1] - frequency[0]
+    weight = ((frequency >= low) & (frequency <= high)).astype(float)
+    claimed = np.zeros(len(spectrum), dtype=bool)
+    for edge in (low, high):
+        around = np.abs(frequency - edge) <= 8 * MAIN_LOBE_BINS * step
+        floor = np.median(spectrum[around])
+        for _ in range(3):
+            near = np.nonzero((np.abs(frequency - edge) <= (MAIN_LOBE_BINS + 1) * step) & ~claimed)[0]
+            peaks = [k for k in near if 0 < k < len(spectrum) - 1
+                     and spectrum[k] > spectrum[k - 1] and spectrum[k] >= spectrum[k + 1]
+                     and spectrum[k] > LINE_PROMINENCE * floor]
+            if not peaks:
+                break
+            k = max(peaks, key=lambda index: spectrum[index])
+
+            # centre of the line, then its whole lobe to one side
+            before, at, after = np.log(spectrum[k - 1:k + 2])
+            curvature = before - 2 * at + after
+            offset = 0.5 * (before - after) / curvature if curvature < 0 else 0.0
+            centre = frequency[k] + offset * step
+            lobe = slice(max(k - MAIN_LOBE_BINS, 0), k + MAIN_LOBE_BINS + 1)
+            tolerance = EDGE_TOLERANCE_BINS * step
+            weight[lobe] = 1.0 if low - tolerance <= centre <= high + tolerance else 0.0
+            claimed[lobe] = True
+    return float(np.sum(spectrum * weight))
+
+
 def snr_db(bits, clock_hz, tone_hz, band_hz):
     """In-band SNR of a bitstream that holds one tone of known frequency.
 
     The tone is removed by a least-squares fit at its frequency, and the
     rest is integrated over band_hz = (low, high) with a Blackman-Harris
-    window.
+    window, each line at an edge counted by where its centre lies.
     """
     bits = np.asarray(bits, dtype=float)
     low, high = band_hz
@@ -112,7 +152,7 @@ def snr_db(bits, clock_hz, tone_hz, band_hz):
     window = blackman_harris(len(bits))
     spectrum = np.abs(np.fft.rfft(rest * window)) ** 2 * 2 / (len(bits) * np.sum(window ** 2))
     frequency = np.fft.rfftfreq(len(bits), 1 / clock_hz)
-    noise = np.sum(spectrum[(frequency >= low) & (frequency <= high)])
+    noise = band_power(spectrum, frequency, low, high)
     if noise <= 0:
         raise MeasurementError("no noise in the band")
     return 10 * math.log10(signal / noise)

@@ -15,6 +15,7 @@ BOLTZMANN = 1.380649e-23
 SETTLING_CYCLES = 32
 GRID_CYCLES = 65536
 GRID_PHASES = np.arange(4) * np.pi / 4
+NEAR_F0_OFFSETS = (-0.5, 0.0, 0.25, 0.5)   # Hz at a 4 kHz clock
 AMPLITUDE = 0.5                 # -6 dBFS, in units of VREF
 MIM_MATCHING = 0.47e-2          # sigma of dC/C times the square root of the area in um2
 UNIT_AREA_UM2 = 15.7 * 15.7
@@ -135,12 +136,34 @@ def transfer(held, charge, ratio_sum, noise, gain):
     return output, output - summing
 
 
-def run(parameters, u, codes=None, first=1.0, seed=1, noise=True):
+def advance(p, gains, state, u, previous, threshold, noise):
+    """One clock cycle of the loop, from the states after the last P2.
+
+    In P1, I2 takes b x1 and I1 holds; in P2 the comparator decides on x2 against this cycle's
+    threshold, and I1 takes a (u + y[n-1]) - c x2 while I2 holds. Returns the new states, x2 and y.
+    """
+    held1, held2, x1 = state
+    ktc1, ktc2, ota1, ota2 = noise
+    gain1, gain2 = gains
+
+    # P1: I2 integrates the x1 that Cs2 took, I1 holds
+    x2, held2 = transfer(held2, p.b * x1 + p.offset2 + ktc2, p.b, ota2, gain2)
+    held1 = held1 + p.droop1
+
+    # P2: decide, then I1 integrates the input, the DAC level and x2
+    y = np.where(x2 > threshold, 1.0, -1.0)
+    charge = p.a * (u + previous) - p.c * x2 + p.offset1 + ktc1
+    x1, held1 = transfer(held1, charge, p.a + p.c, ota1, gain1)
+    held2 = held2 + p.droop2
+    return (held1, held2, x1), x2, y
+
+
+def run(parameters, u, codes=None, first=1.0, seed=1, noise=True, forced=None):
     """Decisions and states of the loop for the input u, in units of VREF.
 
-    Each cycle follows the circuit: in P1, I2 takes b x1[n] and I1 holds; in P2 the comparator
-    decides on x2[n] with the threshold of this cycle's dither code, and I1 takes
-    a (u[n] + y[n-1]) - c x2[n] while I2 holds. u may hold several records as rows.
+    u may hold several records as rows. forced, one decision a cycle, makes the DAC apply those
+    decisions in place of the model's own, so that a replay follows a recorded run's states.
+    Returns y, the states x1 and x2 and each decision's threshold.
     """
     p = parameters
     u = np.atleast_2d(np.asarray(u, dtype=float))
@@ -148,61 +171,61 @@ def run(parameters, u, codes=None, first=1.0, seed=1, noise=True):
     codes = np.zeros(count, dtype=int) if codes is None else np.asarray(codes)
     if codes.shape != (count,):
         raise MeasurementError(f"need one dither code a cycle, got {codes.shape} for {count} cycles")
+    if forced is not None:
+        forced = np.asarray(forced, dtype=float)
+        if forced.shape != (count,) or not np.all(np.abs(forced) == 1):
+            raise MeasurementError(f"need one forced decision of +-1 a cycle, got shape {forced.shape}")
     thresholds = np.asarray(p.thresholds, dtype=float) / p.vref
-    gain1, gain2 = np.asarray(p.gain1, dtype=float), np.asarray(p.gain2, dtype=float)
+    gains = np.asarray(p.gain1, dtype=float), np.asarray(p.gain2, dtype=float)
     generator = np.random.default_rng(seed)
     ktc1, ktc2 = p.ktc_noise() if noise else (0.0, 0.0)
     ota1, ota2 = (p.ota_noise1 / p.vref, p.ota_noise2 / p.vref) if noise else (0.0, 0.0)
-    ratio_sum1, ratio_sum2 = p.a + p.c, p.b
 
     # draw every noise term up front
     shape = (count, records)
-    ktc_noise1 = ktc1 * generator.standard_normal(shape)
-    ktc_noise2 = ktc2 * generator.standard_normal(shape)
-    ota_noise1 = ota1 * generator.standard_normal(shape)
-    ota_noise2 = ota2 * generator.standard_normal(shape)
+    terms = [scale * generator.standard_normal(shape) for scale in (ktc1, ktc2, ota1, ota2)]
 
     y = np.empty((count, records))
     states = np.empty((count, 2, records))
-    held1 = held2 = np.zeros(records)
-    x1 = np.zeros(records)
+    levels = np.empty((count, records))
+    state = (np.zeros(records), np.zeros(records), np.zeros(records))
     previous = np.full(records, first)
     for n in range(count):
-        # P1: I2 integrates the x1 that Cs2 took, I1 holds
-        x2, held2 = transfer(held2, p.b * x1 + p.offset2 + ktc_noise2[n], ratio_sum2, ota_noise2[n], gain2)
-        held1 = held1 + p.droop1
-
-        # P2: decide, then I1 integrates the input, the DAC level and x2
-        threshold = np.where(previous > 0, thresholds[codes[n], 1], thresholds[codes[n], 0])
-        y[n] = np.where(x2 > threshold, 1.0, -1.0)
+        levels[n] = np.where(previous > 0, thresholds[codes[n], 1], thresholds[codes[n], 0])
+        x1 = state[2]
+        state, x2, y[n] = advance(p, gains, state, u[:, n], previous, levels[n], [term[n] for term in terms])
         states[n] = x1, x2
-        charge = p.a * (u[:, n] + previous) - p.c * x2 + p.offset1 + ktc_noise1[n]
-        x1, held1 = transfer(held1, charge, ratio_sum1, ota_noise1[n], gain1)
-        held2 = held2 + p.droop2
-        previous = y[n]
-    return y.T, states.transpose(2, 0, 1)
+        previous = y[n] if forced is None else np.full(records, forced[n])
+    return y.T, states.transpose(2, 0, 1), levels.T
 
 
 def tone(tone_hz, clock_hz, phase, count, amplitude=AMPLITUDE):
     return amplitude * np.sin(2 * np.pi * tone_hz / clock_hz * np.arange(count) + phase)
 
 
-def grid_tones(centre_hz):
-    """Ten tones from centre - 9 to centre + 9 Hz, 2 Hz apart."""
-    return centre_hz + np.arange(-9.0, 10.0, 2.0)
+def grid_tones(centre_hz, clock_hz):
+    """The grid's tones: ten from centre - 9 to centre + 9 Hz, 2 Hz apart, and four at f0 and beside it.
+
+    The band is 20 Hz wide at either clock, so the ten band tones keep their offsets in hertz. The
+    tones near f0 keep their offsets as a share of the clock (999.5, 1000, 1000.25 and 1000.5 Hz at
+    4 kHz), because what the loop does near fs/4 depends on the tone's offset per cycle.
+    """
+    band = centre_hz + np.arange(-9.0, 10.0, 2.0)
+    near = centre_hz + np.array(NEAR_F0_OFFSETS) * clock_hz / 4000.0
+    return np.concatenate([band, near])
 
 
 def grid_snr(parameters, centre_hz, cycles=GRID_CYCLES, seed=1, with_dither=True, noise=True):
     """In-band SNR for every tone and start phase of the grid, all records run together."""
     count = cycles + SETTLING_CYCLES
-    tones_hz = grid_tones(centre_hz)
+    tones_hz = grid_tones(centre_hz, parameters.clock_hz)
     pairs = [(tone_hz, phase) for tone_hz in tones_hz for phase in GRID_PHASES]
     u = np.array([tone(tone_hz, parameters.clock_hz, phase, count) for tone_hz, phase in pairs])
     bits = int(np.log2(len(parameters.thresholds)))
     codes = dither.codes(count, first_edge=READY_EDGE, bits=bits)
     if not with_dither:
         parameters = undithered(parameters)
-    y, _ = run(parameters, u, codes, seed=seed, noise=noise)
+    y, _, _ = run(parameters, u, codes, seed=seed, noise=noise)
     band = (centre_hz - 10.0, centre_hz + 10.0)
     values = [snr_db(bits[SETTLING_CYCLES:], parameters.clock_hz, tone_hz, band) for bits, (tone_hz, _) in zip(y, pairs)]
     return np.array(values).reshape(len(tones_hz), len(GRID_PHASES))
@@ -221,11 +244,35 @@ def dither_peak(parameters):
     return float(np.max(np.abs(levels - levels.mean())) / parameters.vref)
 
 
+def resonator_matrix(parameters, step=1e-6):
+    """One cycle's map of the states (held1, held2, x1) with no input, linearised at zero.
+
+    Each OTA is taken at its slope at the centre of its swing, so the finite gain moves the poles
+    as it does in the circuit.
+    """
+    p = dataclasses.replace(parameters, offset1=0.0, offset2=0.0, droop1=0.0, droop2=0.0)
+    gains = tuple(np.array([np.polyval(np.polyder(gain), 0.0), 0.0]) for gain in (p.gain1, p.gain2))
+    quiet = np.zeros(4)
+    columns = []
+    for k in range(3):
+        state = np.zeros(3)
+        state[k] = step
+        moved, _, _ = advance(p, gains, tuple(state), 0.0, 0.0, 0.0, quiet)
+        columns.append(np.array(moved, dtype=float) / step)
+    return np.column_stack(columns)
+
+
 def notch_hz(parameters):
-    """Frequency of the NTF zeros from the loop's ratios and gains."""
-    # the zeros solve z^2 - (2 - bc) z + 1 = 0 for ideal integrators
-    bc = parameters.b * parameters.c
-    return parameters.clock_hz * math.acos(np.clip(1 - bc / 2, -1, 1)) / (2 * math.pi)
+    """Frequency of the NTF zeros from the loop's ratios and gains.
+
+    The zeros are the resonator's poles: the eigenvalues of one cycle's map near the unit circle.
+    With ideal integrators they solve z^2 - (2 - bc) z + 1 = 0.
+    """
+    eigenvalues = np.linalg.eigvals(resonator_matrix(parameters))
+    pair = eigenvalues[np.argmax(np.abs(eigenvalues.imag))]
+    if abs(pair.imag) < 1e-6:
+        raise MeasurementError(f"the resonator has no complex poles ({eigenvalues}), so a ratio or gain is wrong")
+    return parameters.clock_hz * abs(np.angle(pair)) / (2 * math.pi)
 
 
 def describe(parameters):
@@ -257,7 +304,7 @@ def main(argv=None):
     table = grid_snr(parameters, centre, arguments.cycles, with_dither=not arguments.no_dither)
     print("| tone (Hz) | " + " | ".join(f"phase {phase:.2f}" for phase in GRID_PHASES) + " |")
     print("|---" * (len(GRID_PHASES) + 1) + "|")
-    for tone_hz, values in zip(grid_tones(centre), table):
+    for tone_hz, values in zip(grid_tones(centre, parameters.clock_hz), table):
         print(f"| {tone_hz:g} | " + " | ".join(f"{value:.1f}" for value in values) + " |")
     print(f"lowest {table.min():.2f} dB, mean {table.mean():.2f} dB")
     return 0

@@ -14,6 +14,7 @@ from .measure import MeasurementError, read_parameters, read_waveforms
 CLOCKS_HZ = (4000.0, 40000.0)
 FEEDBACK = (4 / 13, 1 / 2)      # Ci / (Ci + sampling capacitors) of I1 and I2
 UNIT_CAPACITANCE_F = 0.5e-12
+BAND_TONES = 10                 # the grid's first rows, 2 Hz apart; the rest lie at f0 and beside it
 
 
 def environment():
@@ -69,7 +70,7 @@ def corner_parameters(folder, clock_hz, spectra=None):
     return found, noise
 
 
-def gain_db(coefficients, vref):
+def gain_db(coefficients):
     """Small-signal gain at the centre of the swing from the summing-node polynomial."""
     slope = np.polyval(np.polyder(coefficients), 0.0)
     if not slope > 0:
@@ -93,12 +94,14 @@ def main(argv=None):
             suffix = "" if clock_hz == CLOCKS_HZ[0] else "_fast"
             figures[f"snr{suffix}_db"] = table.min()
             figures[f"snr_mean{suffix}_db"] = table.mean()
+            figures[f"snr_band{suffix}_db"] = table[:BAND_TONES].min()
+            figures[f"snr_f0{suffix}_db"] = table[BAND_TONES:].min()
             figures[f"notch_offset{suffix}_hz"] = model.notch_hz(drawn) - clock_hz / 4
             figures[f"dither{suffix}_vref"] = model.dither_peak(found)
             if not suffix:
                 figures["ratio_a"], figures["ratio_b"], figures["ratio_c"] = found.a, found.b, found.c
-                figures["gain1_db"] = gain_db(found.gain1, found.vref)
-                figures["gain2_db"] = gain_db(found.gain2, found.vref)
+                figures["gain1_db"] = gain_db(found.gain1)
+                figures["gain2_db"] = gain_db(found.gain2)
                 figures["droop1_uv"] = found.droop1 * found.vref * 1e6
                 figures["droop2_uv"] = found.droop2 * found.vref * 1e6
                 figures["ota_noise1_nv"] = noise[0][1]["density_f0"] * 1e9

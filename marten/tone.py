@@ -1,12 +1,10 @@
 """Tone bench figures"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import dither, model
+from . import dither, model, modelbench
 from .measure import (MeasurementError, amplitude_error_db, dac_mismatches, read_parameters, read_run, read_waveforms,
                       rising_edges, sample, tone_amplitude)
 
@@ -38,12 +36,12 @@ def figures(folder):
         raise MeasurementError("READY is low half a cycle after the 32nd rising edge")
 
     # take decisions at the next rising edge and DAC levels in mid P2
+    middle = starts + 0.75 * period
     bits = sample(times, waves["bit"], starts + period - period / 100, threshold)
-    dac = sample(times, waves["dp"], starts + 0.75 * period, threshold)
+    dac = sample(times, waves["dp"], middle, threshold)
     misses = dac_mismatches(bits, dac)
 
     # read the dither code of each decision and compare it with the generator
-    middle = starts + 0.75 * period
     codes = (sample(times, waves["dither0"], middle, threshold) > 0) + 2 * (sample(times, waves["dither1"], middle, threshold) > 0)
     expected_codes = dither.codes(len(codes), first_edge=SETTLING_CYCLES)
     wrong_codes = np.nonzero(codes != expected_codes)[0]
@@ -66,18 +64,34 @@ def figures(folder):
         "input": sampled,
         "clock_hz": 1 / period,
         "tone_hz": parameters["tone_hz"],
+        "folder": folder,
     }
 
 
 def replay(found, parameters):
-    """The model on the same cycles: its amplitude, its difference from the run's and the bits that agree."""
-    y, _ = model.run(parameters, found["input"], found["codes"], noise=True)
-    bits = y[0]
-    amplitude, _ = tone_amplitude(bits, found["clock_hz"], found["tone_hz"])
+    """The model on the same cycles, free and forced, against the run's decisions.
+
+    The free replay, with the model's noise, gives the amplitude that model_agreement compares.
+    The forced replay applies the run's own decisions at the DAC with the noise off, so that the
+    model's x2 follows the circuit's, and every decision that still differs is one where the model
+    puts x2 on the other side of its threshold. decision_error_mv is the largest distance of x2
+    from the threshold in those cycles, which a model that describes the circuit keeps within its
+    own error.
+    """
+    y, _, _ = model.run(parameters, found["input"], found["codes"], noise=True)
+    free = y[0]
+    amplitude, _ = tone_amplitude(free, found["clock_hz"], found["tone_hz"])
+
+    y, states, levels = model.run(parameters, found["input"], found["codes"], noise=False, forced=found["bits"])
+    differ = np.nonzero(y[0] != found["bits"])[0]
+    distance = np.abs(states[0, differ, 1] - levels[0, differ]) * parameters.vref * 1e3
     return {
         "model_amplitude": amplitude,
         "model_difference_db": amplitude_error_db(amplitude, found["tone_amplitude"]),
-        "model_equal_bits": int(np.sum(bits == found["bits"])),
+        "model_equal_bits": int(np.sum(free == found["bits"])),
+        "bit_errors": len(differ),
+        "decision_error_mv": float(distance.max()) if len(differ) else 0.0,
+        "first_bit_error": int(differ[0]) if len(differ) else -1,
     }
 
 
@@ -92,15 +106,16 @@ def main(argv=None):
         print(f"tone: the dither code differs from the generator's in {found['dither_mismatches']} cycles, first in cycle {found['first_dither_mismatch']}", file=sys.stderr)
 
     # replay the cycles in the model with this corner's block runs
-    from .modelbench import corner_parameters
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        parameters, _ = corner_parameters(folder / "model", round(found["clock_hz"]))
+        parameters, _ = modelbench.corner_parameters(found["folder"] / "model", round(found["clock_hz"]))
         found.update(replay(found, parameters))
     except (MeasurementError, OSError, ValueError) as error:
         print(f"tone: {error}", file=sys.stderr)
         return 1
-    for name in ("cycles", "dac_mismatches", "dither_mismatches", "tone_amplitude", "amp_error_db", "model_amplitude", "model_difference_db", "model_equal_bits"):
+    if found["bit_errors"]:
+        print(f"tone: the forced replay decides otherwise in {found['bit_errors']} cycles, first in cycle {found['first_bit_error']}", file=sys.stderr)
+    for name in ("cycles", "dac_mismatches", "dither_mismatches", "tone_amplitude", "amp_error_db", "model_amplitude",
+                 "model_difference_db", "model_equal_bits", "bit_errors", "decision_error_mv"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 

@@ -23,7 +23,7 @@ def spectrum(parameters, cycles=model.GRID_CYCLES):
     """Bitstream power spectrum in dB of full scale for one tone of the grid."""
     count = cycles + model.SETTLING_CYCLES
     u = model.tone(TONE_HZ, parameters.clock_hz, 0.0, count)
-    y, _ = model.run(parameters, u, dither.codes(count, first_edge=model.READY_EDGE))
+    y, _, _ = model.run(parameters, u, dither.codes(count, first_edge=model.READY_EDGE))
     bits = y[0][model.SETTLING_CYCLES:]
     window = blackman_harris(len(bits))
     power = np.abs(np.fft.rfft(bits * window)) ** 2 / np.sum(window) ** 2 * 4
@@ -51,14 +51,15 @@ def plot_spectrum(parameters, run, path):
 
 def plot_grid(corners, run, path):
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
-    tones = model.grid_tones(1000.0)
+    tones = model.grid_tones(1000.0, 4000.0)
+    order = np.argsort(tones)
     for name, parameters in corners:
         print(f"plots: tone grid at {name}", file=sys.stderr)
         table = model.grid_snr(parameters, 1000.0)
-        axes.plot(tones, table.min(axis=1), marker="o", label=f"{name}, lowest over phases")
+        axes.plot(tones[order], table.min(axis=1)[order], marker="o", label=f"{name}, lowest over phases")
     name, parameters = corners[0]
     table = model.grid_snr(parameters, 1000.0, with_dither=False)
-    axes.plot(tones, table.min(axis=1), marker="x", linestyle="--", label=f"{name}, no dither")
+    axes.plot(tones[order], table.min(axis=1)[order], marker="x", linestyle="--", label=f"{name}, no dither")
     axes.axhline(52, color="black", linewidth=0.8)
     axes.set_xlabel("tone (Hz)")
     axes.set_ylabel("SNR in 20 Hz (dB)")

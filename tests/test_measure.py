@@ -133,6 +133,38 @@ def test_snr_scales_with_noise():
     assert quiet - loud == pytest.approx(6.02, abs=0.05)
 
 
+def line_drop(length, line_hz, seed):
+    """SNR lost to a line of known power, and the loss if the line counts whole.
+
+    The line holds 100 times the floor's power in the band, so that its cross-term with the noise
+    in its own bins moves the loss by under 0.15 dB.
+    """
+    generator = np.random.default_rng(seed)
+    index = np.arange(length)
+    line_power = 100 * 0.005 ** 2 * 20 / 2000
+    stream = 0.5 * np.sin(2 * np.pi * 995 / CLOCK * index) + generator.normal(0, 0.005, length)
+    line = math.sqrt(2 * line_power) * np.sin(2 * np.pi * line_hz / CLOCK * index + 0.3)
+    clean = snr_db(stream, CLOCK, 995, (990, 1010))
+    floor = 0.125 / 10 ** (clean / 10)
+    return clean - snr_db(stream + line, CLOCK, 995, (990, 1010)), 10 * math.log10(1 + line_power / floor)
+
+
+@pytest.mark.parametrize("line_hz, counted", [
+    (990.0, True), (1010.0, True),          # centre on an edge: counted whole
+    (989.8, False), (1010.2, False),        # centre three bins outside: not counted
+    (990.2, True), (1009.8, True),          # centre three bins inside: counted whole
+])
+def test_snr_counts_a_line_at_an_edge_by_its_centre(line_hz, counted):
+    drop, whole = line_drop(65536, line_hz, seed=8)
+    assert drop == pytest.approx(whole if counted else 0.0, abs=0.2)
+
+
+def test_snr_of_a_line_at_an_edge_does_not_move_with_the_record():
+    for length in (65536, 65568, 65600, 65632):
+        drop, whole = line_drop(length, 990.0, seed=9)
+        assert drop == pytest.approx(whole, abs=0.2)
+
+
 @pytest.mark.parametrize("band", [(1010, 990), (1006, 1010), (990, 2500)])
 def test_snr_with_bad_band_fails(band):
     with pytest.raises(MeasurementError):

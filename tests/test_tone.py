@@ -118,7 +118,7 @@ def model_bits(count, amplitude, hz):
     start = RELEASE + PERIOD / 4 + 31 * PERIOD
     u = amplitude * np.sin(2 * np.pi * hz * (start + (np.arange(count) + 0.5) * PERIOD))
     parameters, _ = ideal_parameters(None, 1 / PERIOD)
-    y, _ = model.run(parameters, u, dither.codes(count, first_edge=32), noise=False)
+    y, _, _ = model.run(parameters, u, dither.codes(count, first_edge=32), noise=False)
     return list(y[0])
 
 
@@ -148,3 +148,45 @@ def test_missing_dither_column_fails(tmp_path):
     write_run(tmp_path, ideal_bits(224, 0.5, 1005.3), columns=COLUMNS[:-1])
     with pytest.raises(MeasurementError, match="lacks dither1"):
         tone.figures(tmp_path)
+
+
+def forced_figures(tmp_path, bits):
+    write_run(tmp_path, bits)
+    found = tone.figures(tmp_path)
+    parameters, _ = ideal_parameters(None, found["clock_hz"])
+    return found, tone.replay(found, parameters)
+
+
+def replayed_bits(tmp_path, count=224):
+    """The ideal model's decisions for the very input that the tone bench's figures read."""
+    found, _ = forced_figures(tmp_path, model_bits(count, 0.5, 1005.3))
+    parameters, _ = ideal_parameters(None, found["clock_hz"])
+    y, states, _ = model.run(parameters, found["input"], found["codes"], noise=False)
+    return list(y[0]), states[0]
+
+
+def test_forced_replay_of_the_model_agrees(tmp_path):
+    bits, _ = replayed_bits(tmp_path)
+    _, figures = forced_figures(tmp_path, bits)
+    assert figures["bit_errors"] == 0
+    assert figures["decision_error_mv"] == 0.0
+
+
+def test_forced_replay_shows_a_wrong_decision(tmp_path):
+    # flip the decision of the cycle whose x2 lies furthest from zero: the replay must disagree
+    # there, by at least that distance
+    bits, states = replayed_bits(tmp_path)
+    worst = int(np.argmax(np.abs(states[:100, 1])))
+    distance_mv = abs(states[worst, 1]) * 900
+    bits[worst] = -bits[worst]
+    _, figures = forced_figures(tmp_path, bits)
+    assert figures["bit_errors"] >= 1
+    assert figures["decision_error_mv"] >= distance_mv - 1e-6
+    assert distance_mv > 50
+
+
+def test_decisions_a_cycle_late_show(tmp_path):
+    bits, _ = replayed_bits(tmp_path)
+    _, figures = forced_figures(tmp_path, bits[:1] + bits[:-1])
+    assert figures["bit_errors"] > 40
+    assert figures["decision_error_mv"] > 50
