@@ -30,10 +30,11 @@ VINP inp_src 0 PWL(0 0.7995 935u 0.7995 935.01u 0.8005 1185u 0.8005 1185.01u 0.7
 + 1435u 0.7995 1435.01u 0.8005 1685u 0.8005 1685.01u 0.7995 1935u 0.7995 1935.01u 0.8005)
 VINN inn_src 0 PWL(0 0.8005 935u 0.8005 935.01u 0.7995 1185u 0.7995 1185.01u 0.8005
 + 1435u 0.8005 1435.01u 0.7995 1685u 0.7995 1685.01u 0.8005 1935u 0.8005 1935.01u 0.7995)
-RINP inp_src inp 10k
-RINN inn_src inn 10k
-CINP inp 0 1p
-CINN inn 0 1p
+* I2's output at the time scale of the decision, as in the model's comparator deck
+RINP inp_src inp 100k
+RINN inn_src inn 100k
+CINP inp 0 0.5p
+CINN inn 0 0.5p
 
 * devices under test
 XCLOCK vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen

@@ -49,10 +49,11 @@ VIN vin 0 PWL(0 {vfall1} 437.5u {vfall1} 437.51u {vforce} 687.5u {vforce} 687.51
 + 937.5u {vrise1} 937.51u {vfall2} 1187.5u {vfall2} 1187.51u {vforce} 1437.5u {vforce} 1437.51u {vrise2})
 BINP inp_src 0 v={vcm_in}+v(vin)/2
 BINN inn_src 0 v={vcm_in}-v(vin)/2
-RINP inp_src inp 10k
-RINN inn_src inn 10k
-CINP inp 0 1p
-CINN inn 0 1p
+* I2's output at the time scale of the decision, as in the model's comparator deck
+RINP inp_src inp 100k
+RINN inn_src inn 100k
+CINP inp 0 0.5p
+CINN inn 0 0.5p
 
 * devices under test
 XCLOCK vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen

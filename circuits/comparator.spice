@@ -54,26 +54,45 @@ XQB QB L VDD VSS comparator_driver
 * The gates are wired to the decoupled taps and the pairs are enabled at their sources, because
 * gates swapped between the taps by transmission gates lagged them during the decision, which made
 * the levels uneven and almost flat at ss. A mismatch between the two pairs of a bit moves the offset.
-XR0P DP TAPN raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt and long like the input pair, 4.2 um2 for matching
-XR0N DN TAPP raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL0P DP TAPP lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL0N DN TAPN lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XR1P1 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XR1P2 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XR1N1 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XR1N2 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL1P1 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL1P2 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL1N1 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
-XL1N2 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=3.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ unit
+* At 1.2/3.5 um the levels rose by 1.37 times from ss to ff once the kickback load was added, and
+* at 2.4/7 um with the wider enables and more tap decoupling by 1.07 times.
+XR0P DP TAPN raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ lvt like the input pair, long so that the levels move little with the corner
+XR0N DN TAPP raise0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL0P DP TAPP lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL0N DN TAPN lower0 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XR1P1 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XR1P2 DP TAPN raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XR1N1 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XR1N2 DN TAPP raise1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL1P1 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL1P2 DP TAPP lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL1N1 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
+XL1N2 DN TAPN lower1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.7 l=7 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ unit
 
 * dither pair enables
 XD0B D0B D0 VDD VSS comparator_inv
 XD1B D1B D1 VDD VSS comparator_inv
-XER0 raise0 D0 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XEL0 lower0 D0B TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XER0
-XER1 raise1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice XER0 for twice the pair
-XEL1 lower1 D1B TAIL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to XER1
+XER0 raise0 D0 TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, a minimum switch degenerated the pair at ss and shrank its level
+XEL0 lower0 D0B TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XER0
+XER1 raise1 D1 TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XER0 for twice the pair
+XEL1 lower1 D1B TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XER1
+
+* kickback load
+* The input pair draws its channel charge from INP and INN when CLK rises. On I2's output alone,
+* about 0.5 pF behind some 100 kOhm at the time scale of the decision, the common mode fell by 190
+* to 270 mV and the dither levels grew by half. Two units a side left a dip of 90 mV at tt and a
+* code 3 threshold that moved by 5 mV with the source, four units leave 57 mV and 2 mV. The units
+* sit here, on the comparator's side of any mode switch, because a switch of some kOhm in front
+* of them would leave the charge to the gates' side during the decision. They come last so that
+* the devices above keep their mismatch draws.
+XKP1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF unit, four a side
+XKP2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XKP3 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XKP4 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XKN1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP1
+XKN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP2
+XKN3 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP3
+XKN4 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP4
 .ends comparator
 
 .subckt comparator_driver Y A VDD VSS

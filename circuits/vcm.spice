@@ -26,6 +26,14 @@ Cw_vcm VCM VSS 20f
 * tap decoupling
 * The comparator's dither pairs draw their gate charge from the taps when P2 rises. Without these
 * units the taps collapsed during the decision and the dither unit fell from 9.4 to 1.4 mV at tt.
-XCDP TAPP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ one unit
-XCDN TAPN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XCDP
+* Pairs of 2.4/7 um gave 11 mV for code 3 at ss with one unit a tap, and 27 mV with four units
+* and the comparator's wider enables.
+XCDP1 TAPP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ four units a tap
+XCDN1 TAPN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XCDP1
+XCDP2 TAPP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XCDN2 TAPN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XCDP2
+XCDP3 TAPP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XCDN3 TAPN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XCDP3
+XCDP4 TAPP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ unit
+XCDN4 TAPN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XCDP4
 .ends vcm

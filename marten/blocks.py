@@ -15,6 +15,7 @@ DECKS = ROOT / "benches" / "model"
 SETTLE_BEFORE_S = 200e-9
 SKIP_TRANSFERS = 1              # the first transfer after HOLD falls carries the T-switch's charge
 GAIN_DEGREE = 3
+MACRO_RESOLUTION_MV = 0.5
 
 
 def header_path():
@@ -220,3 +221,26 @@ def thresholds(log):
     if printed["searches_at_edge"] != 0:
         raise MeasurementError(f"{printed['searches_at_edge']:g} threshold searches ended at an edge of their windows")
     return [[printed[f"threshold_after0_code{code}"] / 1e3, printed[f"threshold_after1_code{code}"] / 1e3] for code in range(4)]
+
+
+def macro_threshold(log):
+    """Code 3's threshold after a 0 in volts, from one run of the in-macro threshold deck."""
+    names = ["macro_threshold_mv", "macro_threshold_gap_mv"]
+    try:
+        printed = read_parameters(log, names)
+    except ValueError as error:
+        raise MeasurementError(f"{log} prints a threshold that is not a number: {error}") from error
+    if not all(np.isfinite(printed[name]) for name in names):
+        raise MeasurementError(f"{log} prints a threshold that is not finite")
+
+    # the bracket between the last 0 and the first 1 sets the resolution
+    gap_mv = printed["macro_threshold_gap_mv"]
+    if not 0 <= gap_mv <= MACRO_RESOLUTION_MV:
+        raise MeasurementError(f"the decisions bracket the threshold within {gap_mv:g} mV, not {MACRO_RESOLUTION_MV:g} mV")
+    return printed["macro_threshold_mv"] / 1e3
+
+
+def macro_threshold_run(folder, expected_v):
+    """Run the in-macro deck with its window centred on the expected threshold, and read it."""
+    run = simulate("macro_threshold.sp", folder, {"centre": f"{expected_v * 1e3:.6g}m"})
+    return macro_threshold(run / "run.log")

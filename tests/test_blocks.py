@@ -165,3 +165,45 @@ def test_no_header_fails(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("* run\nV1 a 0 1\n")
     with pytest.raises(MeasurementError):
         blocks.header_path()
+
+
+def macro_log(path, threshold="29.7392", gap="0.4487"):
+    lines = ["release 0: 0, then x2 27.5 mV gives 0"]
+    if threshold is not None:
+        lines.append(f"macro_threshold_mv = {threshold}")
+    if gap is not None:
+        lines.append(f"macro_threshold_gap_mv = {gap}")
+    lines += ["kick_mv = 57.2", "common_mode_error_mv = 2.3"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_macro_threshold_in_volts(tmp_path):
+    assert blocks.macro_threshold(macro_log(tmp_path / "run.log")) == pytest.approx(0.0297392)
+    assert blocks.macro_threshold(macro_log(tmp_path / "run.log", threshold="-12.5")) == pytest.approx(-0.0125)
+
+
+def test_missing_macro_threshold_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        blocks.macro_threshold(macro_log(tmp_path / "run.log", threshold=None))
+    with pytest.raises(MeasurementError):
+        blocks.macro_threshold(macro_log(tmp_path / "run.log", gap=None))
+
+
+def test_garbled_macro_threshold_fails(tmp_path):
+    for threshold in ("29.7.3", "nan", "mV"):
+        with pytest.raises(MeasurementError):
+            blocks.macro_threshold(macro_log(tmp_path / "run.log", threshold=threshold))
+
+
+def test_coarse_or_crossed_bracket_fails(tmp_path):
+    for gap in ("0.9", "-0.1"):
+        with pytest.raises(MeasurementError, match="bracket"):
+            blocks.macro_threshold(macro_log(tmp_path / "run.log", gap=gap))
+
+
+def test_macro_deck_error_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("error: no threshold from the decisions after a 0 (highest 0 at 31.2 mV, lowest 1 at 1000 mV)\nkick_mv = 57.2\n")
+    with pytest.raises(MeasurementError):
+        blocks.macro_threshold(log)

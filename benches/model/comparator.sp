@@ -46,10 +46,13 @@ VIN vin 0 PWL(0 {vfall0} {0.75*tclk} {vfall0} {0.75*tclk+10n} {vfall0} {1.75*tcl
 + {4.75*tclk} {vfall3} {4.75*tclk+10n} {vforce} {5.75*tclk} {vforce} {5.75*tclk+10n} {vrise3})
 BINP inp_src 0 v={vcm_in}+v(vin)/2
 BINN inn_src 0 v={vcm_in}-v(vin)/2
-RINP inp_src inp 10k
-RINN inn_src inn 10k
-CINP inp 0 1p
-CINN inn 0 1p
+* I2's output at the time scale of the decision, its closed-loop output resistance and the node's
+* own capacitance. With these the code 3 threshold comes within 0.7 mV of the one on the extracted
+* core at tt, ss and ff.
+RINP inp_src inp 100k
+RINN inn_src inn 100k
+CINP inp 0 0.5p
+CINN inn 0 0.5p
 
 * devices under test
 XCLOCK vdd 0 clk en p1 p1b p1e p1eb p2 p2b p2e p2eb clockgen
