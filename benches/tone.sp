@@ -54,7 +54,8 @@ XBITFF clk bit vss vss vload vload bit_q sky130_fd_sc_hd__dfxtp_1
 XREADYFF clk ready vss vss vload vload ready_q sky130_fd_sc_hd__dfxtp_1
 CVCM vcm vss 1p
 
-.save v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
+.save v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1) v(xdut.p1e) v(xdut.p2) v(xdut.xcmp.outp) v(xdut.xcmp.outn)
++ v(xdut.x2p) v(xdut.x2n)
 
 * KLU runs the whole circuit about three times faster than the default solver. With trapezoidal
 * steps the DAC level missed the previous decision in 6 of 300 cycles at ss and ff, and with Gear
@@ -71,9 +72,15 @@ set num_threads=1
 set xtrtol=7
 run
 rusage totiter traniter tranpoints accept rejected trantime
-linearize v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 set wr_singlescale
 set wr_vecnames
+
+* write the sampling and decision nodes at the simulator's own time points, to 10 ps at 65 ms
+option numdgt=12
+wrdata glitch.dat v(bit) v(xdut.p2) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.p1e) v(xdut.x2p) v(xdut.x2n)
+
+* write the rest on a 1 us grid
+linearize v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 option numdgt=7
 wrdata tone.dat v(clk) v(bit) v(xdut.dp) v(ready) v(xdut.dither0) v(xdut.dither1)
 print tone_hz

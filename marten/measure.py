@@ -164,7 +164,13 @@ def read_parameters(log, wanted):
     for line in log.read_text(errors="replace").splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match and match[1].lower() in wanted:
-            found[match[1].lower()] = float(match[2])
+            try:
+                value = float(match[2])
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasurementError(f"{log} prints {match[1]} = {match[2]}, which is not a finite number")
+            found[match[1].lower()] = value
     if missing := [name for name in wanted if name not in found]:
         raise MeasurementError(f"{log} does not print {', '.join(missing)}")
     return found

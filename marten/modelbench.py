@@ -1,5 +1,7 @@
 """Model bench: block simulations, then the model's SNR over the tone grid"""
 
+import argparse
+import dataclasses
 import json
 import math
 import os
@@ -78,34 +80,71 @@ def gain_db(coefficients):
     return 20 * math.log10(1 / slope)
 
 
+def notch_figures(folder):
+    """The notch's offset from f0 and the ratios behind it, from one charge-transfer run at 4 kHz."""
+    _, corner, temperature_c = environment()
+    clock_hz = CLOCKS_HZ[0]
+    transfer = transfer_run(folder / "transfer_4k", clock_hz)
+
+    # the notch depends on the ratios and gains alone, so the comparator and noise are left ideal
+    record = {name: transfer[name] for name in ("vref", "a", "b", "c", "offset1", "offset2", "droop1", "droop2", "gain1", "gain2")}
+    record.update(corner=corner, clock_hz=clock_hz, temperature_c=temperature_c, thresholds=[[0.0, 0.0]] * 4,
+                  unit_capacitance_f=UNIT_CAPACITANCE_F, ota_noise1=0.0, ota_noise2=0.0)
+    found = model.Parameters.from_record(record)
+    drawn = found.with_mismatch()
+    return {
+        "notch_offset_hz": model.notch_hz(drawn) - clock_hz / 4,
+        "notch_offset_ideal_gain_hz": model.notch_hz(dataclasses.replace(drawn, gain1=[1e-12, 0.0], gain2=[1e-12, 0.0])) - clock_hz / 4,
+        "ratio_a": found.a, "ratio_b": found.b, "ratio_c": found.c,
+        "gain1_db": gain_db(found.gain1), "gain2_db": gain_db(found.gain2),
+    }
+
+
+def model_figures(folder):
+    """Every figure of the model bench: block runs at both clocks, the in-macro check and the grids."""
+    spectra = noise_run(folder / "noise")
+    figures = {}
+    for clock_hz in CLOCKS_HZ:
+        label = f"{clock_hz / 1000:g}k"
+        found, noise = corner_parameters(folder, clock_hz, spectra)
+
+        # run the grid with the mismatch draw
+        drawn = found.with_mismatch()
+        table = model.grid_snr(drawn, clock_hz / 4)
+        print(f"model: {label} grid lowest {table.min():.2f} dB, mean {table.mean():.2f} dB", file=sys.stderr)
+        suffix = "" if clock_hz == CLOCKS_HZ[0] else "_fast"
+        figures[f"snr{suffix}_db"] = table.min()
+        figures[f"snr_mean{suffix}_db"] = table.mean()
+        figures[f"snr_band{suffix}_db"] = table[:BAND_TONES].min()
+        figures[f"snr_f0{suffix}_db"] = table[BAND_TONES:].min()
+        figures[f"notch_offset{suffix}_hz"] = model.notch_hz(drawn) - clock_hz / 4
+        figures[f"dither{suffix}_vref"] = model.dither_peak(found)
+        if suffix:
+            continue
+
+        # check code 3's threshold on the core's own output against the comparator deck's
+        standalone = found.thresholds[3][0]
+        macro = blocks.macro_threshold_run(folder / "macro_4k", standalone)
+        print(f"model: code 3 after a 0 is {macro * 1e3:.2f} mV in the macro, {standalone * 1e3:.2f} mV on the comparator deck", file=sys.stderr)
+        figures["macro_threshold_mv"] = macro * 1e3
+        figures["macro_threshold_error_mv"] = (macro - standalone) * 1e3
+        figures["ratio_a"], figures["ratio_b"], figures["ratio_c"] = found.a, found.b, found.c
+        figures["gain1_db"] = gain_db(found.gain1)
+        figures["gain2_db"] = gain_db(found.gain2)
+        figures["droop1_uv"] = found.droop1 * found.vref * 1e6
+        figures["droop2_uv"] = found.droop2 * found.vref * 1e6
+        figures["ota_noise1_nv"] = noise[0][1]["density_f0"] * 1e9
+        figures["ota_noise2_nv"] = noise[1][1]["density_f0"] * 1e9
+    return figures
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model's block runs at this sign-off run's corner, then its figures")
+    parser.add_argument("--notch", action="store_true", help="only the charge transfers at 4 kHz and the notch")
+    arguments = parser.parse_args(argv)
     try:
         folder, _, _ = environment()
-        spectra = noise_run(folder / "noise")
-        figures = {}
-        for clock_hz in CLOCKS_HZ:
-            label = f"{clock_hz / 1000:g}k"
-            found, noise = corner_parameters(folder, clock_hz, spectra)
-
-            # run the grid with the mismatch draw
-            drawn = found.with_mismatch()
-            table = model.grid_snr(drawn, clock_hz / 4)
-            print(f"model: {label} grid lowest {table.min():.2f} dB, mean {table.mean():.2f} dB", file=sys.stderr)
-            suffix = "" if clock_hz == CLOCKS_HZ[0] else "_fast"
-            figures[f"snr{suffix}_db"] = table.min()
-            figures[f"snr_mean{suffix}_db"] = table.mean()
-            figures[f"snr_band{suffix}_db"] = table[:BAND_TONES].min()
-            figures[f"snr_f0{suffix}_db"] = table[BAND_TONES:].min()
-            figures[f"notch_offset{suffix}_hz"] = model.notch_hz(drawn) - clock_hz / 4
-            figures[f"dither{suffix}_vref"] = model.dither_peak(found)
-            if not suffix:
-                figures["ratio_a"], figures["ratio_b"], figures["ratio_c"] = found.a, found.b, found.c
-                figures["gain1_db"] = gain_db(found.gain1)
-                figures["gain2_db"] = gain_db(found.gain2)
-                figures["droop1_uv"] = found.droop1 * found.vref * 1e6
-                figures["droop2_uv"] = found.droop2 * found.vref * 1e6
-                figures["ota_noise1_nv"] = noise[0][1]["density_f0"] * 1e9
-                figures["ota_noise2_nv"] = noise[1][1]["density_f0"] * 1e9
+        figures = notch_figures(folder) if arguments.notch else model_figures(folder)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

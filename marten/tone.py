@@ -4,9 +4,9 @@ import sys
 
 import numpy as np
 
-from . import dither, model, modelbench
-from .measure import (MeasurementError, amplitude_error_db, dac_mismatches, read_parameters, read_run, read_waveforms,
-                      rising_edges, sample, tone_amplitude)
+from . import dither, glitches, model, modelbench
+from .measure import (MeasurementError, amplitude_error_db, dac_mismatches, falling_edges, read_parameters, read_run,
+                      read_waveforms, rising_edges, sample, tone_amplitude)
 
 SETTLING_CYCLES = 32
 RECORD_CYCLES = 256
@@ -46,22 +46,49 @@ def figures(folder):
     expected_codes = dither.codes(len(codes), first_edge=SETTLING_CYCLES)
     wrong_codes = np.nonzero(codes != expected_codes)[0]
 
+    # count BIT edges outside the decision windows, and windows without a decision, over the record
+    fine = read_waveforms(folder / "glitch.dat")
+    for name in ("bit", "p2", "outp", "outn", "p1e", "x2p", "x2n"):
+        if name not in fine:
+            raise MeasurementError(f"glitch.dat lacks {name}")
+    found_glitches = glitches.count_glitches(fine["time"], fine["bit"], fine["p2"], fine["outp"], fine["outn"],
+                                             parameters["supply_v"], start=starts[0], stop=starts[-1] + period)
+
+    # find each cycle's sampling instant, where P1E falls before the decision, and x2 there
+    decided = rising_edges(fine["time"], fine["p2"], threshold)
+    sampled_at = falling_edges(fine["time"], fine["p1e"], threshold)
+    instants, decisions = [], []
+    for start in starts:
+        decision = decided[(decided > start) & (decided < start + period)]
+        before = sampled_at[sampled_at < decision[0]] if len(decision) == 1 else []
+        if len(decision) != 1 or not len(before) or decision[0] - before[-1] > period / 100:
+            raise MeasurementError(f"no single P2 edge with P1E falling just before it in the cycle from {start:.9g} s")
+        instants.append(before[-1])
+        decisions.append(decision[0])
+    instants = np.array(instants)
+    x2 = np.interp(instants, fine["time"], fine["x2p"]) - np.interp(instants, fine["time"], fine["x2n"])
+
     amplitude, _ = tone_amplitude(bits, 1 / period, parameters["tone_hz"])
     expected = 2 * parameters["tone_vpk"] / parameters["vref"]
 
-    # the input as Cs1 took it at the end of each P1, in units of VREF
-    sampled = 2 * parameters["tone_vpk"] / parameters["vref"] * np.sin(2 * np.pi * parameters["tone_hz"] * (starts + period / 2))
+    # the differential input as Cs1 took it, where the top plates opened
+    sampled = 2 * parameters["tone_vpk"] * np.sin(2 * np.pi * parameters["tone_hz"] * instants)
     return {
         "cycles": len(bits),
         "dac_mismatches": len(misses),
         "first_mismatch": misses[0] if misses else -1,
         "dither_mismatches": len(wrong_codes),
+        "bit_glitches": found_glitches.count,
+        "glitches": found_glitches,
         "first_dither_mismatch": int(wrong_codes[0]) if len(wrong_codes) else -1,
         "tone_amplitude": amplitude,
         "amp_error_db": amplitude_error_db(amplitude, expected),
         "bits": bits,
         "codes": expected_codes,
-        "input": sampled,
+        "input_v": sampled,
+        "x2_v": x2,
+        "sampled_s": instants,
+        "decided_s": np.array(decisions),
         "clock_hz": 1 / period,
         "tone_hz": parameters["tone_hz"],
         "folder": folder,
@@ -77,14 +104,20 @@ def replay(found, parameters):
     puts x2 on the other side of its threshold. decision_error_mv is the largest distance of x2
     from the threshold in those cycles, which a model that describes the circuit keeps within its
     own error.
+
+    The input is taken in units of the reference that the block runs measured, as the model's DAC
+    levels are: 0.3% between the nominal and the loaded reference, left in, put 20 mV into the
+    forced replay's x2 near f0, where the open resonator's gain is large.
     """
-    y, _, _ = model.run(parameters, found["input"], found["codes"], noise=True)
+    u = found["input_v"] / parameters.vref
+    y, _, _ = model.run(parameters, u, found["codes"], noise=True)
     free = y[0]
     amplitude, _ = tone_amplitude(free, found["clock_hz"], found["tone_hz"])
 
-    y, states, levels = model.run(parameters, found["input"], found["codes"], noise=False, forced=found["bits"])
+    y, states, levels = model.run(parameters, u, found["codes"], noise=False, forced=found["bits"])
     differ = np.nonzero(y[0] != found["bits"])[0]
     distance = np.abs(states[0, differ, 1] - levels[0, differ]) * parameters.vref * 1e3
+    x2_error = (states[0, :, 1] * parameters.vref - found["x2_v"]) * 1e3
     return {
         "model_amplitude": amplitude,
         "model_difference_db": amplitude_error_db(amplitude, found["tone_amplitude"]),
@@ -92,6 +125,8 @@ def replay(found, parameters):
         "bit_errors": len(differ),
         "decision_error_mv": float(distance.max()) if len(differ) else 0.0,
         "first_bit_error": int(differ[0]) if len(differ) else -1,
+        "x2_error_mv": float(np.max(np.abs(x2_error))),
+        "x2_error_rms_mv": float(np.sqrt(np.mean(x2_error ** 2))),
     }
 
 
@@ -102,6 +137,8 @@ def main(argv=None):
     if found["dac_mismatches"]:
         print(f"tone: the DAC bit differs from the previous decision in {found['dac_mismatches']} cycles, first in cycle {found['first_mismatch']}", file=sys.stderr)
         return 1
+    if found["bit_glitches"]:
+        print(f"tone: {found['glitches'].describe()}", file=sys.stderr)
     if found["dither_mismatches"]:
         print(f"tone: the dither code differs from the generator's in {found['dither_mismatches']} cycles, first in cycle {found['first_dither_mismatch']}", file=sys.stderr)
 
@@ -114,8 +151,8 @@ def main(argv=None):
         return 1
     if found["bit_errors"]:
         print(f"tone: the forced replay decides otherwise in {found['bit_errors']} cycles, first in cycle {found['first_bit_error']}", file=sys.stderr)
-    for name in ("cycles", "dac_mismatches", "dither_mismatches", "tone_amplitude", "amp_error_db", "model_amplitude",
-                 "model_difference_db", "model_equal_bits", "bit_errors", "decision_error_mv"):
+    for name in ("cycles", "dac_mismatches", "dither_mismatches", "bit_glitches", "tone_amplitude", "amp_error_db", "model_amplitude",
+                 "model_difference_db", "model_equal_bits", "bit_errors", "decision_error_mv", "x2_error_mv", "x2_error_rms_mv"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from marten.measure import MeasurementError, amplitude_error_db, dac_mismatches, sample, snr_db, tone_amplitude
+from marten.measure import (MeasurementError, amplitude_error_db, dac_mismatches, read_parameters, sample, snr_db,
+                            tone_amplitude)
 
 CLOCK = 4000.0
 TONE = 1005.3
@@ -174,3 +175,17 @@ def test_snr_with_bad_band_fails(band):
 def test_snr_of_short_stream_fails():
     with pytest.raises(MeasurementError):
         snr_db(np.ones(100), CLOCK, 1005.3, (990, 1010))
+
+
+@pytest.mark.parametrize("printed", ["gain = 29.7.3", "gain = nan", "gain = inf", "gain = mV"])
+def test_garbled_printed_figure_fails(tmp_path, printed):
+    log = tmp_path / "run.log"
+    log.write_text(f"supply = 1.8\n{printed}\n")
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        read_parameters(log, ("supply", "gain"))
+
+
+def test_printed_figures_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nsupply = 1.8\n  GAIN =  -2.5e-3\n")
+    assert read_parameters(log, ("supply", "gain")) == {"supply": 1.8, "gain": -2.5e-3}

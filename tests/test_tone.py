@@ -28,6 +28,48 @@ def ideal_bits(count, amplitude, hz):
 COLUMNS = ("clk", "bit", "xdut.dp", "ready", "xdut.dither0", "xdut.dither1")
 
 
+def write_glitch_data(folder, bits, flip_at=None, x2=None):
+    """The sampling and decision nodes at their own time points.
+
+    P1E falls 10 ns before each falling CLK edge, P2 rises 50 ns after it and the comparator
+    decides 10 ns later. x2 (V, one a cycle) changes early in each P1. flip_at puts a 1 us pulse on
+    BIT there, with nothing driving it.
+    """
+    first_edge = RELEASE + PERIOD / 4
+    start = first_edge + 31 * PERIOD
+    x2 = np.zeros(len(bits)) if x2 is None else np.asarray(x2)
+    rows, level, held = [(0.0, VDD, 0.0, VDD, VDD, 0.0, 0.8, 0.8)], VDD, 0.0
+    for n, value in enumerate(bits):
+        begin, fall = start + n * PERIOD, start + n * PERIOD + PERIOD / 2
+        rise = fall + 50e-9
+        new = VDD * (value > 0)
+        outp, outn = (0.0, VDD) if value > 0 else (VDD, 0.0)
+        low, high = 0.8 - x2[n] / 2, 0.8 + x2[n] / 2
+        rows += [(begin + 49e-9, level, 0.0, VDD, VDD, 0.0, 0.8 - held / 2, 0.8 + held / 2),
+                 (begin + 50e-9, level, 0.0, VDD, VDD, VDD, 0.8 - held / 2, 0.8 + held / 2),
+                 (begin + 1e-6, level, 0.0, VDD, VDD, VDD, high, low),
+                 (fall - 11e-9, level, 0.0, VDD, VDD, VDD, high, low), (fall - 10e-9, level, 0.0, VDD, VDD, 0.0, high, low),
+                 (rise - 1e-9, level, 0.0, VDD, VDD, 0.0, high, low), (rise, level, VDD, VDD, VDD, 0.0, high, low),
+                 (rise + 10e-9, level, VDD, outp, outn, 0.0, high, low), (rise + 11e-9, new, VDD, outp, outn, 0.0, high, low),
+                 (rise + PERIOD / 2 - 100e-9, new, VDD, outp, outn, 0.0, high, low),
+                 (rise + PERIOD / 2 - 99e-9, new, 0.0, VDD, VDD, 0.0, high, low)]
+        level, held = new, x2[n]
+    rows.append((start + (len(bits) + 2) * PERIOD, level, 0.0, VDD, VDD, 0.0, 0.8, 0.8))
+    data = np.array(rows)
+    if flip_at is not None:
+        k = np.searchsorted(data[:, 0], flip_at)
+        before = data[k - 1].copy()
+        pulse = []
+        for offset, bit in ((0.0, before[1]), (1e-9, VDD - before[1]), (1e-6, VDD - before[1]), (1e-6 + 1e-9, before[1])):
+            row = before.copy()
+            row[0], row[1] = flip_at + offset, bit
+            pulse.append(row)
+        data = np.insert(data, k, pulse, axis=0)
+    with open(folder / "glitch.dat", "w") as stream:
+        stream.write(" time v(bit) v(xdut.p2) v(xdut.xcmp.outp) v(xdut.xcmp.outn) v(xdut.p1e) v(xdut.x2p) v(xdut.x2n)\n")
+        np.savetxt(stream, data, fmt="%.12e")
+
+
 def write_run(folder, bits, dac_late=True, columns=COLUMNS, tone_vpk=0.225, wrong_code=None):
     """A run folder as the tone deck leaves it, with the decisions given."""
     first_edge = RELEASE + PERIOD / 4
@@ -58,6 +100,7 @@ def write_run(folder, bits, dac_late=True, columns=COLUMNS, tone_vpk=0.225, wron
         np.savetxt(stream, np.column_stack([times] + [waves[name] for name in columns]))
     (folder / "run.log").write_text(
         f"tone_hz = 1.0053e+03\ntone_vpk = {tone_vpk}\nvref = 9.0e-01\npd_release_s = {RELEASE}\nsupply_v = {VDD}\n")
+    write_glitch_data(folder, bits)
 
 
 def test_ideal_run(tmp_path):
@@ -150,8 +193,10 @@ def test_missing_dither_column_fails(tmp_path):
         tone.figures(tmp_path)
 
 
-def forced_figures(tmp_path, bits):
+def forced_figures(tmp_path, bits, x2=None):
     write_run(tmp_path, bits)
+    if x2 is not None:
+        write_glitch_data(tmp_path, bits, x2=x2)
     found = tone.figures(tmp_path)
     parameters, _ = ideal_parameters(None, found["clock_hz"])
     return found, tone.replay(found, parameters)
@@ -161,15 +206,27 @@ def replayed_bits(tmp_path, count=224):
     """The ideal model's decisions for the very input that the tone bench's figures read."""
     found, _ = forced_figures(tmp_path, model_bits(count, 0.5, 1005.3))
     parameters, _ = ideal_parameters(None, found["clock_hz"])
-    y, states, _ = model.run(parameters, found["input"], found["codes"], noise=False)
+    y, states, _ = model.run(parameters, found["input_v"] / parameters.vref, found["codes"], noise=False)
     return list(y[0]), states[0]
 
 
 def test_forced_replay_of_the_model_agrees(tmp_path):
-    bits, _ = replayed_bits(tmp_path)
-    _, figures = forced_figures(tmp_path, bits)
+    bits, states = replayed_bits(tmp_path)
+    _, figures = forced_figures(tmp_path, bits, x2=states[:, 1] * 0.9)
     assert figures["bit_errors"] == 0
     assert figures["decision_error_mv"] == 0.0
+    assert figures["x2_error_mv"] < 1e-6
+
+
+def test_x2_error_shows_a_wrong_state(tmp_path):
+    # x2 10 mV off in one cycle, and 5% small in all, against the model's
+    bits, states = replayed_bits(tmp_path)
+    x2 = states[:, 1] * 0.9 * 0.95
+    x2[50] += 0.010
+    _, figures = forced_figures(tmp_path, bits, x2=x2)
+    expected = np.abs(states[:, 1] * 0.9 - x2) * 1e3
+    assert figures["x2_error_mv"] == pytest.approx(expected.max(), rel=1e-6)
+    assert figures["x2_error_rms_mv"] == pytest.approx(np.sqrt(np.mean(expected ** 2)), rel=1e-6)
 
 
 def test_forced_replay_shows_a_wrong_decision(tmp_path):
@@ -190,3 +247,26 @@ def test_decisions_a_cycle_late_show(tmp_path):
     _, figures = forced_figures(tmp_path, bits[:1] + bits[:-1])
     assert figures["bit_errors"] > 40
     assert figures["decision_error_mv"] > 50
+
+
+def test_clean_run_has_no_glitches(tmp_path):
+    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3))
+    assert tone.figures(tmp_path)["bit_glitches"] == 0
+
+
+def test_latch_flip_in_p1_is_a_glitch(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(modelbench, "corner_parameters", ideal_parameters)
+    bits = ideal_bits(224, 0.5, 1005.3)
+    write_run(tmp_path, bits)
+    start = RELEASE + PERIOD / 4 + 31 * PERIOD
+    write_glitch_data(tmp_path, bits, flip_at=start + 100 * PERIOD + 60e-6)
+    assert tone.figures(tmp_path)["bit_glitches"] == 2
+    tone.main([str(tmp_path)])
+    assert "2 BIT edges outside" in capsys.readouterr().err
+
+
+def test_missing_glitch_data_fails(tmp_path):
+    write_run(tmp_path, ideal_bits(224, 0.5, 1005.3))
+    (tmp_path / "glitch.dat").unlink()
+    with pytest.raises((MeasurementError, OSError)):
+        tone.figures(tmp_path)
