@@ -45,6 +45,13 @@ VINN inn_src 0 SIN({vcm_in} {-tone_vpk} {tone_hz} 0 0 0)
 RINP inp_src inp 10k
 RINN inn_src inn 10k
 
+* time points across the P2 edge
+* P2 rises 40 to 70 ns after CLK falls over the corners. Where ngspice stepped across that edge in
+* a few ns, the StrongARM rested balanced or decided against 70 mV, and the SR latch was set before P2
+* rose. A time point every 1 ns from 30 to 90 ns after each falling CLK edge resolves the decision.
+VSTEP step 0 PWL(0 0 29n 0 30n 0 31n 0.001 32n 0 33n 0.001 34n 0 35n 0.001 36n 0 37n 0.001 38n 0 39n 0.001 40n 0 41n 0.001 42n 0 43n 0.001 44n 0 45n 0.001 46n 0 47n 0.001 48n 0 49n 0.001 50n 0 51n 0.001 52n 0 53n 0.001 54n 0 55n 0.001 56n 0 57n 0.001 58n 0 59n 0.001 60n 0 61n 0.001 62n 0 63n 0.001 64n 0 65n 0.001 66n 0 67n 0.001 68n 0 69n 0.001 70n 0 71n 0.001 72n 0 73n 0.001 74n 0 75n 0.001 76n 0 77n 0.001 78n 0 79n 0.001 80n 0 81n 0.001 82n 0 83n 0.001 84n 0 85n 0.001 86n 0 87n 0.001 88n 0 89n 0.001 90n 0 {tclk} 0) r=0
+RSTEP step 0 1meg
+
 * device under test
 XDUT vdd vss clk pd inp inn vrefp vrefn vcm bit ready marten
 
@@ -64,7 +71,8 @@ CVCM vcm vss 1p
 * changed state in the non-overlap gap with no input moving, in one cycle of one mismatch
 * sample, and the same run without it did not. Bypass stays off.
 .option klu method=gear bypass=0
-.tran 1u {tstop} 0 {tclk/10}
+* With a maximum step of tclk/10 an overload run showed SR latch flips in P1 that a 1 us step did not.
+.tran 1u {tstop} 0 1u
 
 .control
 set num_threads=1

@@ -93,6 +93,14 @@ XKN1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP1
 XKN2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP2
 XKN3 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP3
 XKN4 INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ matched to XKP4
+
+* SR latch node loads
+* The latch changed state in tone runs at ss with SP, SN and SET all low, within one time step while
+* I2 slewed in P1, where a Newton iterate that strays can land in the other stable state. 200 fF on
+* each node pins it for the step at a few ns more set time. They come last, so that the other
+* devices keep their mismatch draws.
+XCL L VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
+XCLB LB VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to XCL
 .ends comparator
 
 .subckt comparator_driver Y A VDD VSS

@@ -62,7 +62,7 @@ Pins
      - reference, 1.25 V and 0.35 V
    * - VCM
      - output
-     - (VREFP + VREFN)/2 from a poly divider, high impedance, open in power-down
+     - (VREFP + VREFN)/2 from a poly divider, 140 to 162 kOhm, open in power-down
    * - BIT
      - output
      - bitstream, 1 when the input is above zero, sample on rising CLK
@@ -98,6 +98,23 @@ clocks, the bias and the divider, and READY falls at once.
    * - input
      - up to 10 kOhm a side, -6 dBFS (0.45 V peak differential) for the
        figures below
+   * - load on VCM
+     - at most 10 nA of DC, with any capacitance; see below
+
+VCM is the midpoint of a poly divider of 94 kOhm segments across the
+reference, decoupled by 2 pF inside the macro. Its output resistance is
+151, 162 and 140 kOhm at tt, ss and ff (the vcm bench, row
+vcm_output_resistance), so each 10 nA that you draw from it moves it by
+up to 1.6 mV. Use it to set the common mode of your driver through a
+high-impedance input, such as an amplifier's reference pin. A capacitor
+on VCM is fine, but it slows the common mode's start after PD falls by
+162 kOhm times its value.
+
+The macro draws 11.4 uA at tt and 27 C while converting at 4 kHz (row
+supply_current). As information, the same bench gave 7.9 uA at ss
+(1.62 V, -40 C) and 16.1 uA at ff (1.98 V, 105 C), 8.1 and 16.4 uA at
+40 kHz (design runs S7 and S8, runs/supply_cost.md); the specification
+limits the current at typical only.
 
 Performance
 -----------
@@ -382,10 +399,22 @@ Resolution
 The SNR in the 20 Hz band around f0 at -6 dBFS depends on the tone's
 frequency and its phase against the clock, because a second-order 1-bit
 loop is tonal. The figure is therefore the lowest over ten tones from 991
-to 1009 Hz and four start phases, 65,536 cycles each, with a fixed-seed
-draw of the capacitor mismatch from the kit's MIM matching. At typical
-the dither lifts the lowest point from 51.0 to 52.6 dB. Figure 2 shows the lowest over the
-phases at each tone, at each corner, and at typical without the dither.
+to 1009 Hz and four at f0 and beside it (999.5, 1000, 1000.25 and 1000.5
+Hz), each at four start phases, 65,536 cycles each, with a fixed-seed
+draw of the capacitor mismatch from the kit's MIM matching. A line on a
+band edge is counted whole on the side where its centre lies.
+
+What you get depends on where your tone lies. A tone at exactly f0, which
+a synchronous impedance measurement derives from the clock, is the
+second-order mode's worst case: the model gives 49.8 to 50.4 dB there at
+tt, ss and ff, against 51.1 to 52.4 dB over the ten band tones (worst of
+three noise seeds, run K7, runs/f0_attempts.md). The specification's 52
+dB is therefore not met at f0, and the snr row is listed as unmet in
+signoff/pending. If you can choose the tone, place it a few hertz from
+f0. With the notch trimmed 0.1 Hz above f0 the model reaches 52.1 dB over
+the whole grid, but the drawn core has no such trim (doc/design.rst, SNR
+at f0). Figure 2 shows the lowest over the phases at each tone, at each
+corner, and at typical without the dither.
 
 .. list-table:: Model parameters and noise (model bench, run C7)
    :header-rows: 1

@@ -75,7 +75,9 @@ from resetting the latch.
 The DAC latch stores its level on two nodes that carry only the gates of
 its long keepers and of the drivers of DP and DN, so the DAC switches'
 charge never reaches its storage loop. The SR latch's feedback gates are
-long for the same reason. Both hold their state at ngspice's default
+long for the same reason, and its two nodes carry 200 fF of MIM each,
+because in tone runs at ss the latch changed state in one time step with
+nothing driving it (doc/failures.rst). Both hold their state at ngspice's default
 tolerances, and the comparator's input pair (24/2 um lvt) keeps its
 offset near 1.3 mV sigma (schematic, run C3 in the README), because a
 quantiser offset of 0.01 VREF costs the ideal loop's model, with 0.03
@@ -87,6 +89,40 @@ PD falls. HOLD closes a T-switch across each integrating capacitor and
 forces the comparator's SR latch to y = +1, so the first DAC level after
 READY is known.
 
+Comparator inside the macro
+---------------------------
+
+When P2 rises, the StrongARM's 24/2 um input pair draws about 100 fC of
+channel charge from each input. On I2's output alone, about 0.1 pF at the
+time scale of a decision, that pulled the common mode of X2P and X2N down
+by 190 mV at ss and 270 mV at ff, and the decision was made on a
+disturbed x2: code 3's threshold in the macro was 50.2 mV at ff against
+31.25 mV on the comparator deck. The comparator now carries its own
+kickback load, four cap_mim_m3_1 units (about 2 pF) from each input to
+VSS, placed inside the block so that it stays on the comparator's side of
+any switch that a later mode puts in front of it. The dip is now 44 to 72
+mV, and a change of the deck's source impedance from 10 kOhm with 1 pF to
+10 kOhm alone moves code 3 by 2 mV, where two units a side left 5 mV
+(design runs K2 to K11, 2026-12-21). The load slows I2's output a
+little and raised the loop's lowest signal phase margin (73.1, 80.5 and
+69.7 degrees at tt, ss and ff, run K10).
+
+At the time scale of a decision, I2's output behaves like about 0.5 pF
+behind 100 kOhm, its closed-loop output resistance, so the comparator
+deck of the model (benches/model/comparator.sp), the comparator bench and
+the clocks bench drive the comparator through 100 kOhm and 0.5 pF a side.
+The model bench checks that this stays true in the macro. Its in-macro
+deck (benches/model/macro_threshold.sp) holds the DAC at y = +1 and the
+dither at code 3, and releases the extracted core from HOLD for one cycle
+at a time after 12 cycles of HOLD, in which the common-mode loops settle.
+The first transfer after a release gives x2 = (u + VREF)/4, and the
+decision on it follows a decision on x2 = 0, which is a 0. Ten releases
+step x2 by 0.45 mV across 2 mV either side of the comparator deck's code
+3 after a 0, and the row macro_threshold holds the difference within 2
+mV. A slow ramp without the releases kept an oscillation of about 1 mV at
+fs/4 from the charge of the T-switches' release, so it could not resolve
+0.5 mV (doc/failures.rst).
+
 Comparator dither
 -----------------
 
@@ -97,101 +133,50 @@ code = 2 DITHER1 + DITHER0 the shift is u (2 DITHER0 - 1) + 2u (2 DITHER1
 - 1), so the codes give -3u, -u, +u and +3u. A positive shift means that
 you need INP - INN that much higher for BIT = 1.
 
-Each bit has two pairs of 1.2/3.5 um lvt devices on DP and DN beside the
+Each bit has two pairs of 2.7/7 um lvt devices on DP and DN beside the
 input pair, one unit a side for DITHER0 and two for DITHER1. Their gates
 are wired to TAPP and TAPN, the divider taps 150 mV above and below VCM,
 and the raising pair has TAPP on the DN side while the lowering pair has
 the taps the other way round. A series nfet from each pair's source to
-TAIL enables the raising pair while the bit is high and the lowering pair
-while it is low. The enabled pair unbalances the drain currents like an
-input of about its W/L against the input pair's times the 0.3 V between
-the taps, and it shares TAIL with the input pair so that the ratio holds
-at the corners. Pairs whose gates were swapped between the taps by
-transmission gates gave uneven levels (doc/failures.rst). Each tap has one
-cap_mim_m3_1 unit in the vcm block, without which the taps collapse while
-the pairs draw their gate charge and the unit falls to 1.4 mV at tt (a
-design run, not kept).
+TAIL (2 um for DITHER0, 4 um for DITHER1) enables the raising pair while
+the bit is high and the lowering pair while it is low. The enabled pair
+unbalances the drain currents like an input of about its W/L against the
+input pair's times the 0.3 V between the taps, and it shares TAIL with
+the input pair so that the ratio holds at the corners. Each tap has four
+cap_mim_m3_1 units in the vcm block, because the pairs draw their gate
+charge from the taps when P2 rises. Pairs whose gates were swapped
+between the taps by transmission gates gave uneven levels
+(doc/failures.rst).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 1
-     - Code 2
-     - Code 3
-     - Unit
-     - Offset
-     - Hysteresis
-   * - tt
-     - -28.2 mV
-     - -9.7 mV
-     - +9.6 mV
-     - +28.2 mV
-     - 9.43 mV
-     - -0.03 mV
-     - -0.15 mV
-   * - ss
-     - -24.9 mV
-     - -8.7 mV
-     - +8.7 mV
-     - +24.9 mV
-     - 8.34 mV
-     - 0 mV
-     - 0 mV
-   * - ff
-     - -30.7 mV
-     - -10.3 mV
-     - +10.3 mV
-     - +30.7 mV
-     - 10.24 mV
-     - 0 mV
-     - 0 mV
-
-The table comes from signoff sim comparator at tt, ss and ff on
-2026-12-20. Each threshold is the mean of the thresholds after a 0 and
-after a 1, and the unit is their least-squares fit to -3, -1, +1 and +3.
-The unit varies by a factor of 1.23 from ss to ff, and 9.4 mV at tt keeps
-the largest level between 0.027 and 0.040 VREF, the window of the
-dither_size row, at all three corners (0.0277 VREF at ss, 0.0341 at ff).
-These design runs searched all four codes and came before the output
-gates' threshold was lowered (doc/failures.rst). The comparator bench
-that CI runs searches codes 1 and 2 only, so its unit is half their
-difference, and in run C7 the model bench measured the largest level as
-0.0320, 0.0280 and 0.0348 VREF at tt, ss and ff (README).
+Once the kickback load was in place, the 1.2/3.5 um pairs of the first
+dither gave levels that spread by 1.37 times from ss to ff. Longer pairs,
+four tap units and wider enables together bring the spread to 1.05, and
+no one of them alone did (doc/failures.rst). The model bench measured the
+largest level as 0.0326, 0.0326 and 0.0343 VREF at tt, ss and ff (design
+run K7, 2026-12-21), near the middle of the dither_size window (0.027 to
+0.040 VREF), with code 3 at 29.4, 29.25 and 30.75 mV. The comparator
+deck alone gave about 0.028 VREF at the crossed corner ss_cold_1v98 and
+0.032 at ss_passives_low.
 
 A mismatch between the raising and the lowering pair of a bit moves the
 mean of the levels, which is the offset that the loop sees. Over the ten
-fixed-seed mismatch samples at tt, the offset's mean minus and plus three
-sigma are -3.99 and +3.62 mV, against -4.15 and +3.58 mV before the
-dither, no sample moved by more than 0.41 mV, and the unit stays between
-9.38 and 9.50 mV (signoff sim comparator --samples 10, 2026-12-20).
-
-When P2 rises, TAPP dips by 124 mV, TAPN by 71 mV and VCM by 29 mV at tt,
-the precharge at the end of P2 lifts them by about as much, and all three
-are back within 0.1 mV 3 us after each edge (a design run of the
-comparator bench's deck, not kept). The comparator bench compares each tap
-12.5 us after every phase edge, where a 40 kHz clock ends the phase, with
-its level at the end of a 4 kHz P1, and finds at most 9 uV at tt, ss and
-ff (tap_settle_mv in the same runs).
+fixed-seed mismatch samples at tt the offset's mean minus and plus three
+sigma are -3.84 and +3.64 mV, with the unit between 9.75 and 10.0 mV
+(design run K8 of the comparator bench).
 
 In power-down the divider opens and the taps float. They meet only gates,
 and every path from the dither pairs to VSS runs through TAIL, which is
 off while P2 is low, so nothing in the dither draws static current at
 either level of the bits. At ff and 105 C the comparator's supply
-current in power-down rose from 0.65 nA to between 0.82 and 0.86 nA,
-depending on the code, and the reference and VDD currents of the divider
-did not change (a design run with the comparator, the clock generator and
-the divider held in power-down, not kept).
+current in power-down is 1.00 to 1.04 nA, all leakage (a design run with
+the comparator, the clock generator and the divider held in power-down,
+not kept).
 
-The comparator bench searches all eight thresholds in one transient per
-step, in windows of 25.6 mV around the levels of a 9 mV unit, and reports
-an error when a threshold ends at the edge of its window. Each step
-simulates 13 decisions where it simulated 4, so a run at tt takes 290
-CPU s against 94 s for the bench before the dither, started side by side,
-and a mismatch sample 316 s against 110 s with eight runs sharing the
-machine (signoff sim comparator, 2026-12-20). The clocks bench ties both
-taps to VCM, so that its 1 mV decisions stay 1 mV from the threshold.
+The comparator bench searches codes 1 and 2, which enable each dither
+pair once, in windows around the levels of a 9 mV unit, and reports an
+error when a threshold ends at the edge of its window. The clocks bench
+ties both taps to VCM, so that its 1 mV decisions stay 1 mV from the
+threshold.
 
 Common mode
 -----------
@@ -287,14 +272,64 @@ dither_size holds the largest level to 0.027 to 0.040 VREF, the window of
 runs/dither_grid.md in which four levels keep the lowest SNR over the grid
 within about 0.35 dB of its best. Two and eight levels reach about the
 same lowest SNR, and four is the count that two weighted bits make. The
-window is judged at the three sign-off corners only. At the crossed
-corners ss_cold_1v98 and ss_passives_low the largest level is 0.026 VREF
-(a design run of the comparator bench, not kept), just below it.
+window is judged at the three sign-off corners only. The window was
+chosen on the grid of ten band tones, before f0 joined it, and with the
+edge lines counted partly (SNR at f0 below).
 
 The tone run saves both dither bits, and the tone bench compares the code
 of every decision with the model's generator (row tone_dither). A
 sequence that stopped at READY would fail that row, and a dither pair
 wired to one tap would fail dither_size.
+
+SNR at f0
+---------
+
+A tone at exactly f0 is the second-order loop's worst case. With
+z^-1 replaced by -z^-2, NTF = 1 + z^-2 is the first-order lowpass NTF
+1 - z^-1, so the bandpass loop is two first-order loops interleaved, one
+on the even and one on the odd cycles. A tone at fs/4 reaches them as two
+constant inputs, u sin(phi) and u cos(phi). At start phases 0 and pi/2
+one of them is almost zero, and a first-order loop with an input near
+zero falls into an idle pattern whose tones lie at a frequency that grows
+with the input, so they land in the band. A dither breaks such tones
+only if it is about as large as the quantiser's step, far more than the
+0.03 VREF that the band tones allow. The tones beside f0 (999.5 to 1000.5
+Hz) drift slowly through the same patterns.
+
+With the measured parameters of run K7 (tt, ss and ff, the chip's
+dither, the fixed-seed mismatch draw), the lowest SNR over the four tones
+at and beside f0 is 49.8, 50.3 and 50.4 dB, against 51.1 to 52.4 dB over
+the ten band tones, worst of three noise seeds (runs/f0_attempts.md).
+Three attempts were made on the model, each at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Best variant
+     - Lowest over the grid
+   * - Dither: 2, 4, 8 and 16 levels from 0.02 to 0.05 VREF
+     - 16 levels at 0.05 VREF
+     - 50.5 dB
+   * - Notch position: c trimmed so that the notch, finite gain
+       included, lies at f0, 0.1 Hz or 0.2 Hz either side
+     - 0.1 Hz above f0
+     - 52.1 dB
+   * - OTA gain: 10, 20 and 40 dB more than measured
+     - 20 dB more
+     - 51.2 dB
+
+Only the notch moves the figure at f0. The finite gain of the OTAs moves
+the notch by about -0.37 Hz, and the drawn ratios by a further -0.04 to
+-0.15 Hz, so the notch lies 0.43 to 0.52 Hz below f0 (row notch_offset).
+Placed 0.1 Hz above f0, it lifts f0 to 52.5 to 52.9 dB and the lowest
+over the grid to 52.1 dB, at every corner. That needs bc about 0.094%
+larger, a trim of about 4 fF across each Cfb, which the drawn core does
+not have yet, and the margin is small: 0.2 Hz either side of the best
+place costs about a decibel, and the 3-sigma MIM mismatch of b and c
+moves the notch by about 0.4 Hz. The snr row is therefore unmet and
+listed in signoff/pending with these figures. The fourth-order mode is
+the design's answer at f0.
 
 Model
 -----
@@ -349,7 +384,48 @@ The model bench (``python3 -m marten.modelbench``) runs these blocks at
 its corner through signoff's header and netlist, once at 4 kHz and once
 at 40 kHz, and prints the lowest SNR over the tone grid with the mismatch
 draw (snr_db, and snr_fast_db with f0 at 10 kHz and the band at 9990 to
-10010 Hz). The tone bench runs the same blocks at its own corner and
-mismatch sample after the transistor run, replays its 224 recorded
-decisions in the model with the same input and dither codes, and prints
-model_difference_db, the amplitude difference of the two.
+10010 Hz).
+
+The grid holds ten tones from 991 to 1009 Hz, 2 Hz apart, and four at
+f0 and beside it (999.5, 1000, 1000.25 and 1000.5 Hz), each at start
+phases 0, pi/4, pi/2 and 3 pi/4, 65,536 cycles after 32 discarded. A
+synchronous impedance measurement derives its current from the clock, so
+a tone at exactly f0 is what you will most often convert, and it is the
+loop's worst case (SNR at f0 below). At 40 kHz the band tones keep their
+offsets in hertz, because the band is 20 Hz wide at either clock, and the
+tones near f0 keep theirs as a share of the clock (9995, 10000, 10002.5
+and 10005 Hz). The SNR is taken in 990 to 1010 Hz with a Blackman-Harris
+window after the tone is fitted out, and a line that lies within a main
+lobe of a band edge is counted whole on the side where its centre lies.
+Counting the bins alone took half of a line on an edge, by an amount that
+moved with the record length (doc/failures.rst).
+
+The bench also prints notch_offset_hz, the NTF zeros' distance from f0
+with the mismatch draw, from the eigenvalues of one cycle of the model
+linearised at the centre of the swing, so that each OTA's finite gain
+moves them as it does in the circuit (about -7.25/A x fs/4pi, -0.4 Hz at
+75 dB).
+
+The tone bench runs the same blocks at its own corner and mismatch
+sample after the transistor run and replays its 224 recorded cycles in
+the model twice. The free replay, with the model's noise and its own
+decisions, gives model_difference_db, the amplitude difference that
+model_agreement holds. The forced replay applies the run's own decisions
+at the model's DAC, with the noise off, so that the model's x2 follows
+the circuit's cycle by cycle. It prints bit_errors, the cycles whose
+decision still differs, and decision_error_mv, the largest distance of
+the model's x2 from its threshold in those cycles, which the row
+decision_error holds at 3 mV. An amplitude alone can't tell a model with
+no dither or with its decisions a cycle late from a good one, and a
+decision can differ only where x2 lies within the model's own error of
+the threshold. The bench also prints x2_error_mv, the largest difference
+between the model's x2 and the circuit's, read at each cycle's sampling
+instant.
+
+The forced replay runs the resonator open, so its x2 follows every error
+of scale between the input and the DAC with the resonator's gain near
+f0 (about 15 at 1005.3 Hz). The input is therefore taken in units of the
+reference that the block runs measured, and sampled where P1E falls in
+the saved waveforms rather than at the 1 us grid's clock edges, because
+the nominal reference (0.3% off) and the grid's half microsecond each put
+15 to 20 mV into the replay's x2.

@@ -6,8 +6,11 @@ the locked rows, and each finding below was fixed in the design or is
 still listed in ``signoff/pending``. The table keeps the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers
 it. Cases 15 to 17 come from the second review, 18 to 23 from the review
-of the dither, model and layout changes, and 24 to 30 from the work that
-followed.
+of the dither, model and layout changes, 24 to 30 from the work that
+followed, and 31 to 43 from the review after sign-off, which ran the
+built macro through short simulations and read the plan's changes. Cases
+39, 41 and 44 to 46 concern the fourth-order mode and the decimator, which
+are not built yet, and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -270,4 +273,96 @@ followed.
        extracted core, and the planted fault (Cfb with seven units in
        schematic and layout, DRC and LVS clean) is caught by the snr row.
      - run F1 (runs/notch_fault.md); planted fault in every CI run (caught in run C7)
-
+   * - 31
+     - A tone at exactly f0, which a synchronous impedance measurement
+       injects, gives 49.2 to 51.4 dB in the model at start phases 0 and
+       pi/2, while the grid of ten odd-hertz tones read 52.57 dB.
+     - serious
+     - f0 and three tones within half a hertz of it joined the grid. Three
+       attempts on the model (dither, notch position, OTA gain) are
+       recorded. Only a notch 0.1 Hz above f0 reaches 52 dB, and it needs a
+       trim of c that the core does not have, so the snr row is unmet and
+       listed in signoff/pending.
+     - model bench (row snr), runs/f0_attempts.md (run K7), doc/design.rst
+       (SNR at f0)
+   * - 32
+     - The StrongARM's input pair kicks X2P and X2N down by 200 to 290 mV
+       in the macro, and code 3's threshold there is 50 mV at ff against
+       31 mV on the comparator deck, so the model's dither is too small.
+     - serious
+     - Four MIM units from each comparator input to VSS inside the
+       comparator, its benches driven through 100 kOhm and 0.5 pF, and an
+       in-macro check of code 3 at every corner (within 0.7 mV in run K11).
+     - model bench (row macro_threshold), runs/comparator_runs.md
+   * - 33
+     - model_agreement compares amplitudes, which pass a model with no
+       dither or with its decisions a cycle late.
+     - serious
+     - The tone bench replays the run with its own decisions forced at the
+       model's DAC and prints bit_errors and decision_error_mv, held at 3
+       mV at every corner and mismatch sample.
+     - tone bench (rows decision_error, decision_error_mismatch),
+       tests/test_tone.py
+   * - 34
+     - The supply bench passed signoff's default 30-minute limit on a
+       loaded machine, and the sign-off failed.
+     - serious
+     - The supply bench simulates the 32 cycles to READY once for both
+       clocks (0.60 of the old deck's CPU time, runs/supply_cost.md), and
+       every bench over five minutes carries a limit of three times its
+       wall time.
+     - clean-clone CI run, runs/supply_cost.md
+   * - 35
+     - At +2 dBFS the comparator missed a decision and the SR latch
+       flipped in P1, and the DAC check can't see either.
+     - serious
+     - The tone bench counts BIT edges outside the decision windows and
+       windows without a decision (bit_glitches). The overload cases run in
+       make stress.
+     - tone bench (rows bit_glitches, bit_glitches_mismatch),
+       runs/stress.md
+   * - 36
+     - snr_db counted a line on a band edge in part, by an amount that
+       moved with the record length.
+     - minor
+     - A line within a main lobe of an edge is counted whole on the side
+       where its centre lies.
+     - tests/test_measure.py (lines on and beside each edge, four record
+       lengths)
+   * - 37
+     - model.notch_hz left out the finite gain's shift.
+     - minor
+     - The notch comes from the eigenvalues of the model's linearised
+       cycle, gains included, and a row holds it within 1 Hz of f0.
+     - notch bench (row notch_offset), tests/test_model.py
+   * - 38
+     - VCM's output resistance is 162 kOhm at ss, and the datasheet gave no
+       load limit.
+     - minor
+     - The datasheet gives the resistance and a load of at most 10 nA, and
+       a row holds the resistance at 200 kOhm.
+     - vcm bench (row vcm_output_resistance), doc/datasheet.rst
+   * - 40
+     - Once f0 joins the grid the snr row misses, and a row once met fails
+       CI when missed.
+     - serious
+     - The grid's change landed with the attempts, and the row is listed
+       in signoff/pending as unmet with its best figure, the analysis and
+       the attempts, saying that run C7's 52.57 dB came from a grid without
+       f0.
+     - signoff/pending, runs/f0_attempts.md
+   * - 42
+     - With the kick absorbed, the dither falls below the dither_size
+       window at ss.
+     - serious
+     - Dither pairs of 2.7/7 um, four MIM units on each tap and wider
+       enables give 0.0326 to 0.0343 VREF at tt, ss and ff.
+     - model bench (row dither_size), runs/comparator_runs.md (run K7)
+   * - 43
+     - A threshold search inside the macro costs 10 to 20 CPU-minutes a
+       set, too much for every corner and clock.
+     - serious
+     - The kick is absorbed on the comparator's own inputs, so the
+       comparator deck stays valid, and one in-macro check of code 3 (one
+       cycle per step, about 3 CPU-minutes) runs at each corner.
+     - model bench (row macro_threshold)

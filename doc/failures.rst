@@ -6,10 +6,12 @@ the fix.
 
 A figure from a numbered run names it: CI runs C1 to C3 (C2 in
 runs/tone_cost.md, C1 and C3 in earlier versions of the README), C6 (a clean-clone CI run of
-commit cc9a05d that failed tone_typical, below) and C7 (the README),
+commit cc9a05d that failed tone_typical, below), C7 and C9 (the README),
 runs M1 to M9 (runs/model_cost.md), F1 (runs/notch_fault.md),
-runs T0 to T3 (runs/tone_cost.md) and X1 to X3
-(runs/crossed_corners.md). The other figures were made by the short
+runs T0 to T3 (runs/tone_cost.md), X1 to X3
+(runs/crossed_corners.md), A1 to A5 (runs/tone_replay.md), B1, G2 to G8
+and K1 to K11 (runs/comparator_runs.md), S1 to S13 (runs/supply_cost.md)
+and R1 to R9 (runs/stress.md). The other figures were made by the short
 design runs that found and mended each failure, one bench at a time with
 `signoff sim` or a hand-edited copy of a deck, which were not kept as
 numbered runs; whether each of those ran on the schematic or on the
@@ -313,6 +315,95 @@ Kit flip-flops missing a count at crossed corners
    powerdown benches keep the transistor form, since their figures don't
    depend on the count.
 
+Comparator deciding on a kicked input
+   When P2 rises, the StrongARM's input pair draws its channel charge from
+   X2P and X2N. On I2's output alone the common mode fell by 190 mV at ss
+   and 270 mV at ff for a few nanoseconds, and code 3's threshold in the
+   macro was 49.7 to 50.7 mV at ff, against 31.25 mV on the comparator
+   deck, whose 10 kOhm and 1 pF source took the kick itself (design runs
+   B1_ss and B1_ff, 2026-12-21). The dither the chip had was half as large
+   again as the model's. The comparator now has four cap_mim_m3_1 units
+   from each input to VSS, and its benches drive it through 100 kOhm and
+   0.5 pF, as I2's output looks at that time scale. The in-macro threshold
+   agrees with the deck within 0.7 mV at tt, ss and ff (run K11), and the
+   model bench checks it at every corner (row macro_threshold).
+
+Dither levels spread over the corners
+   With the kick absorbed, the 1.2/3.5 um dither pairs gave code 3 at 18.75
+   mV at ss and 25.75 mV at ff, a spread of 1.37 and a level below the
+   dither_size window at ss. Four tap units alone, shorter or longer pairs
+   alone, wider enables alone and taps at 50 mV each left the spread at
+   1.13 to 1.49 or made the codes uneven. Pairs of 2.7/7 um, four MIM units
+   on each tap and enables of 2 and 4 um together give 1.05, and the
+   largest level is 0.0326 to 0.0343 VREF at tt, ss and ff (run K7).
+
+In-macro threshold deck that could not resolve 0.5 mV
+   The first in-macro deck ramped the input slowly through one long
+   release from HOLD. The T-switches' release left an oscillation of about
+   1 mV at fs/4 on x2, so the swept values had gaps wider than a step
+   (runs K2 and K4). The deck now releases HOLD for one cycle at a time,
+   which gives every measurement the same start. Three cycles of HOLD left
+   x2's common mode 100 mV off, and six left 25 mV at ss, where the
+   decisions came out inconsistent; the deck holds for twelve. At reltol
+   1e-3 a decision with 25 mV of overdrive came out wrong, and a maximum
+   step of tclk/10 moved the threshold by 2 mV because the disabled dither
+   pairs' sources float and the taps dipped differently, so the deck runs
+   at reltol 1e-4 around each decision and tclk/50. A B-source that used
+   {2*tclk} divided by 2 and then multiplied by tclk, because the
+   parameter is pasted without brackets, so the deck uses parameters of one
+   name only in B-sources.
+
+StrongARM resting balanced after a long step
+   In one mismatch sample of the tone run at tt (design run A3), the
+   StrongARM rested with both outputs at 0.68 V through the whole P2 in 7
+   of 224 cycles, with 16 to 18 mV at its inputs. In the first of them
+   the simulator took one step of 31 ns, from before P2 started to rise to
+   where it stood at 1.24 V. With a step many times the regeneration's
+   time constant, Gear integration damps the growth that regeneration
+   needs, so the balanced state stands. At ff a step of 2.3 ns across the
+   same edge let the comparator decide -1 with x2 68 mV above its
+   threshold, and at tt BIT rose 8.6 to 10.2 ns before P2 started to rise
+   in 41 cycles, with SP, SN and HOLD low, and the decision that followed
+   took it back (design run A2). None of these moved the DAC check. The
+   tone deck now puts a time point every 1 ns from 30 to 90 ns after each
+   falling CLK edge, where P2 rises at every corner, and in the same run
+   at tt the three kinds were gone and the model agreed with all 224
+   decisions (design run A8, runs/tone_replay.md).
+
+SR latch changing state in P1 at ss
+   At ss the tone bench failed its DAC check in 2 or 3 cycles, with the
+   tone deck's maximum step of tclk/10, of 5 us and of 1 us alike (design
+   runs A3, A6 and A7): the SR latch changed state 2.7 to 4.3 us after the
+   rising CLK edge, while I2 slewed, and the DAC latch, transparent in P1,
+   passed the new state on. A probe of the latch's nodes (run R5) showed L
+   rising from 0 to 1.38 V within one step of 4.3 ns with SP, SN and SET
+   low, so a Newton iterate that strays had landed in the other stable
+   state. The latch's two nodes now carry 200 fF of MIM each, which pins
+   them for the length of a step, and the deck keeps a maximum step of
+   1 us.
+
+Model replay of a mismatch sample that is another circuit
+   In the tone run's mismatch samples the model's x2 differed from the
+   circuit's by 8 to 16 mV, against 0.74 mV at the nominal corner (design
+   runs A2 and A3). The kit draws mismatch per instance in netlist order,
+   and the model's block decks hold only some of the macro's instances, so
+   their draws are not the tone run's, though they run with its seed. The
+   row decision_error_mismatch is listed in signoff/pending.
+
+Supply run restarting the logic in Icarus
+   A supply deck with the logic in Icarus ran its 40 kHz part after
+   alterparam and reset, and Icarus refused to run again ("This VVP
+   simulation has already run and can not be reused"). READY never rose,
+   and the failed measure voided the run (design run S2). The supply deck
+   keeps every sequencer cell as transistors and covers both clocks in one
+   transient (runs/supply_cost.md).
+
+Kit cells alone missing counts
+   The sequencer's kit cells run alone with CLK through 1 kOhm counted to
+   READY on the 33rd edge at 4 kHz, because ngspice crossed two edges of
+   the CLK buffer's output in single steps of about 72 ns (design run
+   S10). With clkin in front and a maximum step of tclk/50 they counted 32.
+
 Layout
 ------
 
@@ -360,6 +451,47 @@ Comparator bench at 5 minutes a run
 
 Model
 -----
+
+Band-edge lines counted in part
+   snr_db summed the bins from 990 to 1010 Hz of a Blackman-Harris
+   spectrum, so a line within a main lobe of an edge was counted in part,
+   by an amount that moved with the record length: a line as strong as the
+   floor at 990 Hz beside a 995 Hz tone read 35.8 dB against a known 34.0
+   dB. The model's loop makes such lines at f0 +- 2(f - f0) for the tones
+   at 995 and 1005 Hz, exactly on the edges. A line within a main lobe of
+   an edge is now counted whole on the side where its centre lies, and the
+   band tones' lowest SNR at tt fell from 53.07 to 51.87 dB on the
+   parameters of design run K1 (a comparison of the two measurements on
+   one grid, 2026-12-21).
+
+Grid without f0
+   Run C7 signed off snr at 52.57 dB on ten tones at odd hertz, which never
+   meet f0. A synchronous impedance measurement injects exactly f0, where
+   the loop gives 49.8 to 50.4 dB at start phases 0 and pi/2 (doc/design.rst,
+   SNR at f0). The grid now holds f0 and three
+   tones within half a hertz of it, and the snr row is unmet and listed in
+   signoff/pending.
+
+Notch without the finite gain
+   model.notch_hz solved z^2 - (2 - bc) z + 1 = 0 and left out the OTAs'
+   finite gain, which moves the notch by -0.37 Hz at tt. The notch is now
+   taken from the eigenvalues of one cycle of the model linearised at the
+   centre of the swing, which agree with a hand-derived map within 1 mHz
+   (tests/test_model.py), and the row notch_offset holds it within 1 Hz.
+
+Forced replay 20 mV off the circuit
+   The first forced replay of a tone run at tt disagreed with the
+   transistors in 10 cycles, with the model's x2 up to 26.7 mV from its
+   threshold (design run A1, 2026-12-21). Two errors of scale were to
+   blame, each multiplied by the open resonator's gain near f0 (about 15
+   at 1005.3 Hz): the input was taken in units of the nominal 0.9 V
+   reference where the model's DAC levels use the 0.897 V that the block
+   runs measure, and the sampling instants came from the clock's edges on
+   the 1 us grid of tone.dat, half a microsecond late. The replay now
+   scales the input by the measured reference and samples it where P1E
+   falls in the waveforms saved at every time point, and the model's x2
+   then follows the circuit's within 0.74 mV (design run A2).
+
 
 Model bench over ten minutes at one corner
    The first model bench took 2.5 minutes for each charge-transfer run

@@ -161,9 +161,10 @@ make layout       # writes build/layout/resonator.gds from layout/resonator.tcl
 make logic        # the sequencer's testbench and reset test in Icarus
 make flow         # places and routes the sequencer through the stock OpenROAD flow
 make dither-grid  # the model's SNR over the tone grid for dither level counts and sizes (runs/dither_grid.md)
-make plots RUN=C7 # the datasheet's model curves from the last sign-off run's model parameters
+make f0-attempts RUN=C9  # the model's attempts at the SNR row at f0 (runs/f0_attempts.md)
+make plots RUN=C9 # the datasheet's model curves from the last sign-off run's model parameters
 make crossed      # every block's shortest benches at the crossed corners, outside CI
-```
+make stress       # power-down, stopped clock, overload, input common mode and crossed corners, outside CI (runs/stress.md)
 ```
 
 `signoff` is the project's sign-off tool, and the project needs it. Its
@@ -218,8 +219,13 @@ power-down (`clocks` bench), the common mode at READY over three
 fixed-seed mismatch samples at each corner (`ready_common_mode_mismatch`,
 `wake` bench), the comparator's offset and its decision 1 mV beyond
 it over ten mismatch samples at tt (`comparator` bench), the size of the
-dither (`dither_size`, model bench) and the dither code of every cycle
-of the tone run (`tone_dither`). `signoff/resonator.toml` signs
+dither (`dither_size`, model bench), the dither code of every cycle
+of the tone run (`tone_dither`), the decisions compared one by one with
+the model (`decision_error`, `decision_error_mismatch`), BIT edges outside
+the decision windows (`bit_glitches`, `bit_glitches_mismatch`), the
+in-macro threshold (`macro_threshold`), the notch (`notch_offset`) and
+VCM's output resistance (`vcm_output_resistance`, `vcm` bench).
+`signoff/resonator.toml` signs
 off the drawn core alone, with ota_gain on its extraction and the
 planted layout fault.
 
@@ -227,15 +233,24 @@ The model ([doc/design.rst](doc/design.rst), Model) predicts resolution.
 The model bench (`python3 -m marten.modelbench`) simulates, at its
 corner, the charge transfers of the extracted core, the comparator's
 threshold for every dither code and each OTA's noise, at 4 and at 40 kHz,
-and runs the model over ten tones from 991 to 1009 Hz and four start
-phases, 65,536 cycles each, with a fixed-seed draw of the capacitor
-mismatch. `snr` is the lowest SNR in 990 to 1010 Hz over that grid. The
+and runs the model over a grid of ten tones from 991 to 1009 Hz and four
+at f0 and beside it (999.5, 1000, 1000.25 and 1000.5 Hz), each at four
+start phases, 65,536 cycles each, with a fixed-seed draw of the capacitor
+mismatch. `snr` is the lowest SNR in 990 to 1010 Hz over that grid, each
+line on a band edge counted whole on the side where its centre lies. The
 OTA noise in the model is an estimate from .noise, because ngspice has no
-periodic noise analysis. The tone bench runs the same block simulations
-at its own corner and mismatch sample, replays its recorded cycles in
-the model with the same input and dither codes (`model_agreement`), and
-compares the dither code of every cycle with the model's generator
-(`tone_dither`).
+periodic noise analysis. The bench also checks code 3's threshold with
+the comparator on the extracted core's output (`macro_threshold`), and
+the notch bench (`python3 -m marten.modelbench --notch`) gives the NTF
+zeros' offset from f0 with each OTA's finite gain (`notch_offset`). The
+tone bench runs the same block simulations at its own corner and mismatch
+sample and replays its recorded cycles in the model twice: free, with the
+same input and dither codes (`model_agreement`), and forced, with the
+run's own decisions at the model's DAC and the noise off, so that every
+decision can be compared (`decision_error`). It also compares the dither
+code of every cycle with the model's generator (`tone_dither`), and
+counts BIT edges outside the comparator's decision windows and windows
+without a decision (`bit_glitches`).
 
 The sequencer has its own testbench and reset test in Icarus (`logic`
 bench, `tests/logic`) and goes through the stock OpenROAD flow on
@@ -244,7 +259,7 @@ the slow and fast libraries with a 5% derate and CLK at 40 kHz. Planted
 faults, each a patch that signoff applies to a copy, are in
 `tests/faults`: a bias kick on the wrong node (`bias_startup`), a missing
 via stack on I1's summing node (LVS of the resonator), Cfb drawn with
-seven units in schematic and layout (`snr`), and a wrong feedback tap of
+seven units in schematic and layout (`notch_offset`), and a wrong feedback tap of
 the dither register (`logic_bench`).
 
 Every block's shortest benches also ran at the crossings of the
@@ -253,9 +268,21 @@ temperature and supply ends, sf and fs, and the passives against the
 transistors); every row was met at every crossing
 ([runs/crossed_corners.md](runs/crossed_corners.md)).
 
-Two faults are planted, each a patch that the sign-off applies to a copy:
-the bias start-up kick on the wrong node (caught by bias_startup) and a
-missing via stack on I1's summing node in the drawn core (caught by LVS).
+`make stress` runs the macro, at one corner each, through what a user
+meets and CI does not: PD high for 20 us in the middle of a conversion,
+CLK held low for 5 ms, a +2 dBFS burst of 64 cycles and the recovery after
+it, the input common mode 100 mV above and below VCM, and the tone at the
+crossed corners ss_cold_1v98 and ss_passives_low (`runs/stress.toml`,
+`benches/stress`). Each must convert within 0.3 dB after the event, with
+READY on the 32nd edge after every release and no glitch. The results in
+`runs/stress.md` were made on the circuits of commit 97253ee, before the
+comparator's kickback load, its new dither pairs and the SR latch's load,
+and with the tone deck's earlier step control (maximum step tclk/10, no
+time points at the P2 edge), so their BIT edges outside the decision
+windows and the two DAC mismatches at ss_cold_1v98 are the simulation
+faults that doc/failures.rst describes. Every case converted
+within 0.3 dB but that one (0.307 dB), and READY came on the 32nd edge in
+all. `make stress` has not been run again on the current decks.
 
 [doc/design_review.rst](doc/design_review.rst) keeps each finding of the
 design reviews with the run that covers it, and
