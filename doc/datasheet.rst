@@ -78,7 +78,8 @@ When PD falls, the bias and the clock generator start at once, both
 integrators are held in reset across their capacitors, the first decision
 is forced to 1 and the dither sequence starts from its seed. READY rises
 on the 32nd rising CLK edge after PD falls, and the bitstream is valid
-from the next rising edge. Release PD away from a CLK edge, in the low
+from the next rising edge, unless VCM carries a capacitor (see the load
+on VCM below). Release PD away from a CLK edge, in the low
 half of the clock, so that the count is exactly 32. PD high stops the
 clocks, the bias and the divider, and READY falls at once.
 
@@ -99,16 +100,17 @@ clocks, the bias and the divider, and READY falls at once.
      - up to 10 kOhm a side, -6 dBFS (0.45 V peak differential) for the
        figures below
    * - load on VCM
-     - at most 10 nA of DC, with any capacitance; see below
+     - at most 10 nA of DC. A capacitor delays valid data, see below.
 
 VCM is the midpoint of a poly divider of 94 kOhm segments across the
 reference, decoupled by 2 pF inside the macro. Its output resistance is
 151, 162 and 140 kOhm at tt, ss and ff (the vcm bench, row
 vcm_output_resistance), so each 10 nA that you draw from it moves it by
 up to 1.6 mV. Use it to set the common mode of your driver through a
-high-impedance input, such as an amplifier's reference pin. A capacitor
-on VCM is fine, but it slows the common mode's start after PD falls by
-162 kOhm times its value.
+high-impedance input, such as an amplifier's reference pin. READY counts
+clock edges and does not wait for VCM. With a capacitance C on VCM, use
+BIT only from five times 162 kOhm times C after PD falls, where that is
+later than READY.
 
 The macro draws 11.4 uA at tt and 27 C while converting at 4 kHz (row
 supply_current). As information, the same bench gave 7.9 uA at ss
@@ -130,8 +132,11 @@ corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 capacitors) and ff (1.98 V, 105 C, low resistors and capacitors).
 
 Every figure comes from run C7, the CI run (``bash .ci/run``) on a clean
-clone of commit aafe4d5 on 2026-12-20. The table was generated from its
-values.csv files by ``python3 -m marten.results`` with ``--rst``.
+clone of commit aafe4d5 on 2026-12-20, made before the comparator's
+kickback load, its present dither pairs and the SR latch's capacitors.
+The table was generated from its values.csv files by
+``python3 -m marten.results`` with ``--rst``, except the snr row, whose
+cells were written from ``signoff/pending``: the row is unmet.
 
 .. list-table::
    :header-rows: 1
@@ -171,11 +176,11 @@ values.csv files by ``python3 -m marten.results`` with ``--rst``.
    * - snr
      - >= 52
      - dB
-     - 52.57
-     - 52.96
-     - 52.94
+     - 49.80, unmet
+     - unmet
+     - unmet
      - model
-     - C7
+     - A4, see signoff/pending
    * - snr_fast_clock (stretch)
      - >= 52
      - dB
@@ -416,7 +421,8 @@ the whole grid, but the drawn core has no such trim (doc/design.rst, SNR
 at f0). Figure 2 shows the lowest over the phases at each tone, at each
 corner, and at typical without the dither.
 
-.. list-table:: Model parameters and noise (model bench, run C7)
+.. list-table:: Model parameters and noise (model bench, run C7 on commit aafe4d5, before the comparator's
+   kickback load, its present dither pairs and the SR latch's capacitors)
    :header-rows: 1
 
    * - Quantity

@@ -7,8 +7,9 @@ still listed in ``signoff/pending``. The table keeps the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers
 it. Cases 15 to 17 come from the second review, 18 to 23 from the review
 of the dither, model and layout changes, 24 to 30 from the work that
-followed, and 31 to 43 from the review after sign-off, which ran the
-built macro through short simulations and read the plan's changes. Cases
+followed, 31 to 43 from the review after sign-off, which ran the
+built macro through short simulations and read the plan's changes, and
+47 from a reading of the datasheet. Cases
 39, 41 and 44 to 46 concern the fourth-order mode and the decimator, which
 are not built yet, and are not in this table.
 
@@ -366,3 +367,10 @@ are not built yet, and are not in this table.
        comparator deck stays valid, and one in-macro check of code 3 (one
        cycle per step, about 3 CPU-minutes) runs at each corner.
      - model bench (row macro_threshold)
+   * - 47
+     - The datasheet allowed any capacitance on VCM, though READY does
+       not wait for VCM, and gave run C7's snr as met.
+     - serious
+     - Use BIT from five times 162 kOhm times C after PD; snr cells come
+       from signoff/pending.
+     - doc/datasheet.rst, README.md
