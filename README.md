@@ -116,9 +116,11 @@ model replay took about 2 minutes a run.
 |---|---|---|---|
 | 10.3 min | 11.5 min | 11.0 min | 10.6, 11.0 and 10.0 min |
 
-By runs T1 and T2 (runs/tone_cost.md) the deck costs 0.45 to 0.47 of the
-deck of run C1 on one machine, not the third that was aimed at; this is
-tone_cpu_time in `signoff/pending`. Device bypass brought it to 0.31 but
+By runs T1 and T2 (runs/tone_cost.md) the deck of run C7 cost 0.45 to
+0.47 of the deck of run C1 on one machine, not the third that was aimed
+at. The present deck, with a time point every 1 ns after each falling CLK
+edge, costs more; `signoff/pending` (tone_cpu_time) gives its CPU time in
+run C9. Device bypass brought the deck of run C7 to 0.31 but
 let the comparator's SR latch change state in the simulation with nothing
 driving it, so it is off (doc/failures.rst). The largest shares of CI's
 CPU time in run C7, from each run folder's first and last file, were
