@@ -131,7 +131,7 @@ from block simulations on the extracted core at the same corner. The
 corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistors and
 capacitors) and ff (1.98 V, 105 C, low resistors and capacitors).
 
-Every figure comes from run C7, the CI run (``bash .ci/run``) on a clean
+Every figure but the snr row's comes from run C7, the CI run (``bash .ci/run``) on a clean
 clone of commit aafe4d5 on 2026-12-20, made before the comparator's
 kickback load, its present dither pairs and the SR latch's capacitors.
 The table was generated from its values.csv files by

@@ -42,7 +42,7 @@ and [doc/datasheet.rst](doc/datasheet.rst) is the user's datasheet.
 
 ## Results
 
-Every figure below was made by run C7: `bash .ci/run` on a clean clone of
+Every figure below but the snr row's was made by run C7: `bash .ci/run` on a clean clone of
 commit aafe4d5, with an empty HOME, on 2026-12-20 (27.6 minutes on 8
 cores, 162.1 CPU-minutes over all runs), before the comparator's kickback
 load, its present dither pairs and the SR latch's capacitors. The snr
